@@ -1,0 +1,38 @@
+# Mostrim: the read path of an SRAM column in SKY130 whose sense amplifier trims its own offset.
+#   make            netlists of the leaves (xschem), the column netlist, the RTL
+#   make test       every test of the project's own code (the README's test command)
+#   make signoff    the sign-off of the column: signoff run on every configuration in signoff/
+#   make bench B=column [C=tt]   one bench at one corner, while designing
+SHELL := /bin/bash
+B ?= column
+C ?= tt
+
+.PHONY: all netlists column rtl test signoff bench clean
+
+all: netlists column rtl
+
+netlists:
+	$(MAKE) -f cells/Makefile.netlist netlists
+
+# The column netlist is generated and committed; this remakes it from its script.
+column: cells/mostrim_column.spice
+cells/mostrim_column.spice: cells/gen_column.tcl
+	tclsh cells/gen_column.tcl > $@.tmp && mv $@.tmp $@
+
+rtl: build/rtl/mostrim_cal.vvp
+build/rtl/mostrim_cal.vvp: rtl/mostrim_cal.sv rtl/mostrim_decode.mem
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ -P mostrim_cal.DECODE_MEM=\"$(CURDIR)/rtl/mostrim_decode.mem\" rtl/mostrim_cal.sv
+
+test: all
+	sh tests/run.sh
+
+signoff: all
+	@set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c; done
+
+bench: all
+	signoff sim signoff/mostrim.toml $(B) --corner $(C)
+
+clean:
+	rm -rf build spec

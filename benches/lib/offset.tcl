@@ -1,0 +1,82 @@
+# offset.tcl -- the offset extractor.
+#
+# Offset is the input differential at which the latch, clocked as in use,
+# flips between read 0 and read 1. Each mismatch sample finds it by bisection
+# over -200 to +200 mV to 0.1 mV. The split is in mV, positive with DL above
+# DLB. Each decision is one of three states: 1, 0 or u (unresolved).
+#
+#   ::mostrim::offset::classify VQ VQB VDD        -> 1 | 0 | u
+#   ::mostrim::offset::bisect DECIDE ?-lo mV? ?-hi mV? ?-resolution mV? ?-first mV?
+#       -> dict offset_mv, probes {{split result} ...}, decisions
+
+namespace eval ::mostrim::offset {}
+
+proc ::mostrim::offset::IsNumber {v} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} [string trim $v]
+}
+
+# Q and QB read a fixed time after SAE: a decision needs them at least half a
+# supply apart; anything closer is a latch still resolving.
+proc ::mostrim::offset::classify {vq vqb vdd} {
+    foreach {n v} [list VQ $vq VQB $vqb VDD $vdd] {
+        if {![IsNumber $v]} { error "offset::classify: $n is not a number: \"$v\"" }
+    }
+    if {$vdd <= 0} { error "offset::classify: VDD must be positive: $vdd" }
+    set d [expr {double($vq) - double($vqb)}]
+    if {$d > 0.5 * $vdd} { return 1 }
+    if {-$d > 0.5 * $vdd} { return 0 }
+    return u
+}
+
+proc ::mostrim::offset::Decide {decide v} {
+    set r [{*}$decide $v]
+    if {$r ni {1 0 u}} {
+        error "offset::bisect: decision at $v mV is \"$r\", not 1, 0 or u"
+    }
+    return $r
+}
+
+# The ends must decide opposite. The first split is at +first (never exactly
+# 0 mV, where a symmetric noiseless latch never resolves), then the midpoint.
+# A u marks the flip and is returned at once. Otherwise the interval closes
+# to the resolution and its midpoint is the split where the decision changes
+# from the lo end's value to the hi end's.
+proc ::mostrim::offset::bisect {decide args} {
+    set o [dict create -lo -200.0 -hi 200.0 -resolution 0.1 -first 0.05]
+    if {[llength $args] % 2} { error "offset::bisect: option without a value" }
+    foreach {k v} $args {
+        if {![dict exists $o $k]} { error "offset::bisect: unknown option \"$k\"" }
+        if {![IsNumber $v]} { error "offset::bisect: $k is not a number: \"$v\"" }
+        dict set o $k [expr {double($v)}]
+    }
+    set lo [dict get $o -lo]
+    set hi [dict get $o -hi]
+    set res [dict get $o -resolution]
+    set first [dict get $o -first]
+    if {!($lo < $hi)} { error "offset::bisect: -lo $lo is not below -hi $hi" }
+    if {!($res > 0)} { error "offset::bisect: -resolution must be positive" }
+
+    set probes {}
+    set dlo [Decide $decide $lo]
+    lappend probes [list $lo $dlo]
+    set dhi [Decide $decide $hi]
+    lappend probes [list $hi $dhi]
+    if {$dlo eq "u" || $dhi eq "u"} {
+        error "offset::bisect: unresolved at an end ($lo mV: $dlo, $hi mV: $dhi)"
+    }
+    if {$dlo eq $dhi} {
+        error "offset::bisect: ends do not decide opposite ($lo mV and $hi mV both $dlo)"
+    }
+    set p [expr {($first > $lo && $first < $hi) ? $first : 0.5 * ($lo + $hi)}]
+    while {$hi - $lo > $res} {
+        set r [Decide $decide $p]
+        lappend probes [list $p $r]
+        if {$r eq "u"} {
+            return [dict create offset_mv $p probes $probes decisions [llength $probes]]
+        }
+        if {$r eq $dlo} { set lo $p } else { set hi $p }
+        set p [expr {0.5 * ($lo + $hi)}]
+    }
+    return [dict create offset_mv [expr {0.5 * ($lo + $hi)}] probes $probes \
+        decisions [llength $probes]]
+}

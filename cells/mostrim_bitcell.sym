@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -60 {}
+L 4 -100 -20 -80 -20 {}
+L 4 80 -20 100 -20 {}
+L 4 -100 20 -80 20 {}
+L 4 0 -80 0 -60 {}
+L 4 0 60 0 80 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=BL dir=inout}
+B 5 97.5 -22.5 102.5 -17.5 {name=BLB dir=inout}
+B 5 -102.5 17.5 -97.5 22.5 {name=WL dir=in}
+B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
+T {BL} -75 -27 0 0 0.2 0.2 {}
+T {BLB} 75 -27 0 1 0.2 0.2 {}
+T {WL} -75 13 0 0 0.2 0.2 {}
+T {VDD} 5 -57 0 0 0.2 0.2 {}
+T {VSS} 5 43 0 0 0.2 0.2 {}
+T {@symname} 0 -5 0 0 0.25 0.25 {hcenter=true}
+T {@name} 85 -80 0 0 0.2 0.2 {}
