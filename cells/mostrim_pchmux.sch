@@ -100,9 +100,9 @@ C {devices/lab_pin.sym} 500 0 0 1 {name=l24 lab=VDD}
 T {equalizer 0.84/0.15: as column 0} 420 60 0 0 0.2 0.2 {}
 T {2:1 column mux} 720 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 760 -300 0 0 {name=MPSBL0
-W=4.0
+W=24
 L=0.15
-nf=1
+nf=4
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -111,12 +111,13 @@ C {devices/lab_pin.sym} 740 -300 0 0 {name=l25 lab=SEL0_B}
 C {devices/lab_pin.sym} 780 -330 0 1 {name=l26 lab=BL0}
 C {devices/lab_pin.sym} 780 -270 0 1 {name=l27 lab=DL}
 C {devices/lab_pin.sym} 780 -300 0 1 {name=l28 lab=VDD}
-T {mux 4.0/0.15: wide, low R, so DL
+T {mux 24/0.15 in 4 fingers: wide, low R
+(S-SB lags the bitline by I(cell) x R), so DL
 follows the bitline split (first cut)} 700 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=MPSBLB0
-W=4.0
+W=24
 L=0.15
-nf=1
+nf=4
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -125,11 +126,11 @@ C {devices/lab_pin.sym} 980 -300 0 0 {name=l29 lab=SEL0_B}
 C {devices/lab_pin.sym} 1020 -330 0 1 {name=l30 lab=BLB0}
 C {devices/lab_pin.sym} 1020 -270 0 1 {name=l31 lab=DLB}
 C {devices/lab_pin.sym} 1020 -300 0 1 {name=l32 lab=VDD}
-T {mux 4.0/0.15: as BL0} 940 -240 0 0 0.2 0.2 {}
+T {mux 24/0.15, nf=4: as BL0} 940 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 760 0 0 0 {name=MPSBL1
-W=4.0
+W=24
 L=0.15
-nf=1
+nf=4
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -138,11 +139,11 @@ C {devices/lab_pin.sym} 740 0 0 0 {name=l33 lab=SEL1_B}
 C {devices/lab_pin.sym} 780 -30 0 1 {name=l34 lab=BL1}
 C {devices/lab_pin.sym} 780 30 0 1 {name=l35 lab=DL}
 C {devices/lab_pin.sym} 780 0 0 1 {name=l36 lab=VDD}
-T {mux 4.0/0.15: as BL0} 700 60 0 0 0.2 0.2 {}
+T {mux 24/0.15, nf=4: as BL0} 700 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MPSBLB1
-W=4.0
+W=24
 L=0.15
-nf=1
+nf=4
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -151,7 +152,7 @@ C {devices/lab_pin.sym} 980 0 0 0 {name=l37 lab=SEL1_B}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l38 lab=BLB1}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l39 lab=DLB}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l40 lab=VDD}
-T {mux 4.0/0.15: as BL0} 940 60 0 0 0.2 0.2 {}
+T {mux 24/0.15, nf=4: as BL0} 940 60 0 0 0.2 0.2 {}
 T {DL/DLB: the SA inputs never float,
 even with no column selected} 1200 -280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 -150 0 0 {name=MPCDL

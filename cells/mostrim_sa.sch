@@ -46,9 +46,9 @@ T {1.0/0.15 over 0.5/0.15: drives
 one gate, MPTOP} -60 -220 0 0 0.2 0.2 {}
 T {input pass} -40 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MPIN1
-W=4.0
+W=24
 L=0.15
-nf=1
+nf=4
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -58,9 +58,9 @@ C {devices/lab_pin.sym} 20 -90 0 1 {name=l10 lab=DL}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l11 lab=S}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l12 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MPIN2
-W=4.0
+W=24
 L=0.15
-nf=1
+nf=4
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -69,8 +69,11 @@ C {devices/lab_pin.sym} -20 100 0 0 {name=l13 lab=SAE}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l14 lab=DLB}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l15 lab=SB}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l16 lab=VDD}
-T {pass 4.0/0.15: on while SAE is low,
-low R so S/SB follow DL/DLB; off at
+T {pass 24/0.15 in 4 fingers: on while SAE is low.
+A 16-cell bitline moves fast, so S-SB lags the
+bitline split by about I(cell) x R(mux + pass):
+24 um gives 19 mV of the 30 (tt), 4 um gave 5
+(docs/notes/read-transfer.md); off at
 SAE high, so the latch does not
 drive the data lines} -60 160 0 0 0.2 0.2 {}
 T {latch} 440 -500 0 0 0.3 0.3 {}

@@ -4,7 +4,7 @@
 # model and wiring (D G S B), the size rules that the leaves are drawn for, and
 # that it loads and solves an operating point in ngspice with the sky130 tt
 # models, each device there with the W, L and junction areas and perimeters that
-# the kit symbols' formulas give (nf = 1: ad = as = 0.29 W, pd = ps = 2 (W + 0.29)).
+# the kit symbols' formulas give (ad = int((nf+1)/2) W/nf 0.29, as = int((nf+2)/2) W/nf 0.29, pd, ps likewise).
 # Prints each case, then the failed ones by name, then "N passed, N failed".
 set -u
 cd "$(dirname "$0")/.." || exit 2
@@ -153,13 +153,13 @@ for leaf in $LEAVES; do
   want=$(tail -n +2 "$TMP/$leaf.exp" | sort)
   have=$(awk '{ print $1, $2, $3, $4, $5, $6 }' "$TMP/$leaf.tab" | sort)
   nx=$(grep -c '^X' "$f"); nw=$(echo "$want" | wc -l)
-  params=$(awk '$9 != 1 || $10 != 1 || $11 != 1 || $12 != 1 || $13 != 1 || $14 != 1 || $15 != 1 { print $1 }' "$TMP/$leaf.tab")
+  params=$(awk '$9 < 1 || $9 != int($9) || $10 != 1 || $11 != 1 || $12 != 1 || $13 != 1 || $14 != 1 || $15 != 1 { print $1 }' "$TMP/$leaf.tab")
   if [ "$want" = "$have" ] && [ "$nx" = "$nw" ] && [ -z "$params" ]; then
     ok "devices_$leaf ($nw devices)"
   else
     msg="$nx X lines, $nw expected"
     [ "$want" != "$have" ] && msg="$msg; differs: $(diff <(echo "$want") <(echo "$have") | grep '^[<>]' | tr '\n' ';')"
-    [ -n "$params" ] && msg="$msg; nf/mult/m not 1 or ad/as/pd/ps missing on: $(echo $params)"
+    [ -n "$params" ] && msg="$msg; nf not a whole number, mult/m not 1, or ad/as/pd/ps missing on: $(echo $params)"
     bad "devices_$leaf" "$msg"
   fi
 
@@ -236,10 +236,12 @@ for leaf in $LEAVES; do
   grep -qiE 'error|aborted|singular|not available|no such' "$run/out.txt" &&
     why="$why $(grep -iE 'error|aborted|singular|not available|no such' "$run/out.txt" | head -3 | tr '\n' ' ');"
   why="$why$(awk '
-    FNR == NR { w[tolower($1)] = $7 * 1e-6; l[tolower($1)] = $8 * 1e-6; next }
+    FNR == NR { w[tolower($1)] = $7 * 1e-6; l[tolower($1)] = $8 * 1e-6; nf[tolower($1)] = $9; next }
     /^@m\.xdut\.x/ {
       split($1, a, /[.\[\]]/); n = substr(a[3], 2); q = a[5]; v = $3 + 0; seen[n, q] = 1
-      W = w[n]; e = (q == "w") ? W : (q == "l") ? l[n] : (q == "ad" || q == "as") ? 0.29e-6 * W : 2 * (W + 0.29e-6)
+      W = w[n]; F = nf[n]; od = int((F + 1) / 2); ev = int((F + 2) / 2)
+      e = (q == "w") ? W : (q == "l") ? l[n] : (q == "ad") ? od * W / F * 0.29e-6 : (q == "as") ? ev * W / F * 0.29e-6 : \
+          (q == "pd") ? 2 * od * (W / F + 0.29e-6) : 2 * ev * (W / F + 0.29e-6)
       if (v < e * (1 - 1e-6) || v > e * (1 + 1e-6)) printf " %s %s=%g, want %g;", n, q, v, e
     }
     END { for (n in w) for (i = 1; i <= 6; i++) { split("w l ad as pd ps", qs, " ")
