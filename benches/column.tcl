@@ -40,6 +40,7 @@ exec iverilog -g2012 -o $vvp -P mostrim_cal.DECODE_MEM="[file join $root rtl mos
 set tclk 10.0          ;# 100 MHz; rising edges at 5, 15, 25 ...
 set trst 12.0          ;# rst_n released
 set t0 260.0           ;# first array operation; calibration must be done by then
+set t0c 10.0           ;# first array operation of the timing runs (no calibration)
 set edge 0.05          ;# edges of the bench's sources (ns)
 # operations: {w row col data} or {r row col expected}
 set ops {
@@ -47,7 +48,6 @@ set ops {
     {w 0 1 0} {w 1 1 1} {r 0 1 0}
     {r 1 0 0} {r 1 1 1}
 }
-set tstop [expr {$t0 + $tclk * [llength $ops] + 1.0}]
 
 # A digital waveform as PWL points: transitions {time level} with the bench's edge.
 proc pwl {init changes {e {}}} {
@@ -64,32 +64,49 @@ proc pwl {init changes {e {}}} {
 }
 
 # ---- the deck for a given set of SAE launch times and WL fall times (one per read)
-proc deck {launch wlfall} {
-    global vdd t0 tclk trst tstop ops vvp root edge
+# mode full: the logic in d_cosim calibrates first, then the array operations from t0.
+# mode timing: the same transistors with no logic, the operations from t0c, the logic's
+# outputs held at their values after calibration (code 0) and SAE through bridges and a
+# digital buffer of the d_cosim's own delay. It finds each read's SAE launch cheaply; the
+# full run then checks the split at SAE itself.
+proc deck {mode rel} {
+    global vdd t0 t0c tclk trst ops vvp root edge
+    set base [expr {$mode eq "full" ? $t0 : $t0c}]
+    # the timing runs hold the reads alone, the cells starting from what the writes left
+    set run {}
+    set stored {}
+    foreach op $ops {
+        if {$mode eq "full" || [lindex $op 0] eq "r"} { lappend run $op }
+        if {[lindex $op 0] eq "w"} { dict set stored [lindex $op 2],[lindex $op 1] [lindex $op 3] }
+    }
+    set tstop [expr {$base + $tclk * [llength $run] + 1.0}]
     set ch(pch) {}; set ch(sel0) {}; set ch(sel1) {}; set ch(we0) {}; set ch(we1) {}
     set ch(sae) {}; set ch(d) {}; set ch(wl0) {}; set ch(wl1) {}
-    # hostile array inputs during calibration: the logic must own the column until cal_done
-    lappend ch(sel0) 20 0 60 1 100 0 140 1
-    lappend ch(sel1) 20 0 80 0 120 1
-    lappend ch(we0) 30 1 150 0
-    lappend ch(we1) 40 1 170 0
-    lappend ch(pch) 35 1 130 0 160 1 185 0
-    lappend ch(sae) 50 1 55 0 105 1 108 0 172 1 180 0
+    if {$mode eq "full"} {
+        # hostile array inputs during calibration: the logic must own the column until cal_done
+        lappend ch(sel0) 20 0 60 1 100 0 140 1
+        lappend ch(sel1) 20 0 80 0 120 1
+        lappend ch(we0) 30 1 150 0
+        lappend ch(we1) 40 1 170 0
+        lappend ch(pch) 35 1 130 0 160 1 185 0
+        lappend ch(sae) 50 1 55 0 105 1 108 0 172 1 180 0
+    }
     set k 0
     set meas {}
-    foreach op $ops {
+    foreach op $run {
         lassign $op kind row col val
-        set T [expr {$t0 + $tclk * [lsearch -exact $ops $op]}]
+        set T [expr {$base + $tclk * [lsearch -exact $run $op]}]
         if {$kind eq "w"} {
             lappend ch(d) [expr {$T + 0.2}] $val
             lappend ch(pch) [expr {$T + 0.5}] 1 [expr {$T + 6.5}] 0
             lappend ch(we$col) [expr {$T + 1.0}] 1 [expr {$T + 5.0}] 0
             lappend ch(wl$row) [expr {$T + 1.5}] 1 [expr {$T + 4.5}] 0
         } else {
-            set tl [lindex $launch $k]
+            set tl [expr {$T + [lindex $rel $k]}]
             lappend ch(sel$col) [expr {$T + 0.2}] 0 [expr {$T + 6.0}] 1
             lappend ch(pch) [expr {$T + 1.0}] 1 [expr {$T + 6.5}] 0
-            lappend ch(wl$row) [expr {$T + 1.2}] 1 [lindex $wlfall $k] 0
+            # the row select ends while SAE is still high; SAE itself cuts the word line off
+            lappend ch(wl$row) [expr {$T + 1.2}] 1 [expr {$tl + 2.0}] 0
             lappend ch(sae) $tl 1 [expr {$tl + 3.0}] 0
             set tw [expr {$T + 1.2}]
             lappend meas "let vd$k = [expr {$val ? "v(xcol.bl$col)-v(xcol.blb$col)" : "v(xcol.blb$col)-v(xcol.bl$col)"}]" \
@@ -108,9 +125,11 @@ proc deck {launch wlfall} {
     append text ".include [file join $root cells mostrim_column.spice]\n"
     append text ".include [::mostrim::kitcells::write {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__buf_1} [file join [file dirname $vvp] kitcells.spice]]\n"
     append text "VDD vdd 0 [expr {$vdd}]\n"
-    # clock and reset into the logic, with real edges
-    append text "Vclk clk 0 pulse(0 $vdd 5n 50p 50p 4.95n 10n)\n"
-    append text "Vrst rst_n 0 [pwl 0 [list $trst 1]]\n"
+    if {$mode eq "full"} {
+        # clock and reset into the logic, with real edges
+        append text "Vclk clk 0 pulse(0 $vdd 5n 50p 50p 4.95n 10n)\n"
+        append text "Vrst rst_n 0 [pwl 0 [list $trst 1]]\n"
+    }
     # ext_sae is a logic input with a sharp edge, so that its bridge fires within a
     # picosecond of the launch; the edge at the column's SAE pin is the kit buffer's
     append text "Vesae ext_sae 0 [pwl 0 $ch(sae) 0.002]\n"
@@ -137,12 +156,21 @@ proc deck {launch wlfall} {
     # the logic in d_cosim, through bridges with set delays
     append text ".model adcb adc_bridge in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=1e-12 fall_delay=1e-12\n"
     append text ".model dacb dac_bridge out_low=0 out_high=$vdd out_undef=[expr {$vdd / 2}] t_rise=5e-11 t_fall=5e-11\n"
-    append text ".model cal d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=1e-11\n"
     set ins {clk rst_n sa_q sa_qb ext_sae ext_pch_b ext_sel1_b ext_sel0_b ext_we1 ext_we0}
     set outs {sae pch_b sel1_b sel0_b we1 we0 tl4 tl3 tl2 tl1 tl0 tr4 tr3 tr2 tr1 tr0 hl hr sign mag4 mag3 mag2 mag1 mag0 cal_done}
-    append text "abi \[[join $ins]\] \[[join [lmap n $ins {set n ${n}_d}]]\] adcb\n"
-    append text "acal \[[join [lmap n $ins {set n ${n}_d}]]\] \[[join [lmap n $outs {set n ${n}_d}]]\] cal\n"
-    append text "abo \[[join [lmap n $outs {set n ${n}_d}]]\] \[[join [lmap n $outs {set n ${n}_r}]]\] dacb\n"
+    if {$mode eq "full"} {
+        append text ".model cal d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=1e-11\n"
+        append text "abi \[[join $ins]\] \[[join [lmap n $ins {set n ${n}_d}]]\] adcb\n"
+        append text "acal \[[join [lmap n $ins {set n ${n}_d}]]\] \[[join [lmap n $outs {set n ${n}_d}]]\] cal\n"
+        append text "abo \[[join [lmap n $outs {set n ${n}_d}]]\] \[[join [lmap n $outs {set n ${n}_r}]]\] dacb\n"
+    } else {
+        append text ".model dbuf d_buffer rise_delay=1e-11 fall_delay=1e-11\n"
+        # the signals that the logic passes after cal_done, through the same bridges
+        foreach {n e} {sae ext_sae pch_b ext_pch_b sel1_b ext_sel1_b sel0_b ext_sel0_b we1 ext_we1 we0 ext_we0} {
+            append text "abi$n \[$e\] \[${e}_d\] adcb\nabuf$n ${e}_d ${n}_d dbuf\nabo$n \[${n}_d\] \[${n}_r\] dacb\n"
+        }
+        foreach n [lrange $outs 6 end] { append text "Vx$n ${n}_r 0 0\n" }
+    }
     # kit buffers from the logic to the column (real drive), and to the observed outputs
     foreach n $outs {
         set cell [expr {$n in {sae pch_b} ? "sky130_fd_sc_hd__buf_4" : "sky130_fd_sc_hd__buf_2"}]
@@ -160,6 +188,7 @@ proc deck {launch wlfall} {
     for {set c 0} {$c < 2} {incr c} {
         for {set r 0} {$r < 16} {incr r} {
             set q [expr {($r + $c) % 2}]
+            if {$mode ne "full" && [dict exists $stored $c,$r]} { set q [dict get $stored $c,$r] }
             lappend ic "v(xcol.xc${c}r$r.q)=[expr {$q * $vdd}]" "v(xcol.xc${c}r$r.qb)=[expr {(1 - $q) * $vdd}]"
         }
     }
@@ -167,19 +196,21 @@ proc deck {launch wlfall} {
     append text ".ic [join $ic]\n"
     append text ".control\nset num_threads=1\ntran 20p ${tstop}n 0 200p\n"
     append text [join $meas \n]\n
-    append text "meas tran tdone when v(cal_done_a)=[expr {$vdd / 2}] rise=1\n"
-    foreach b {sign mag4 mag3 mag2 mag1 mag0} {
-        append text "meas tran b_$b find v(${b}_a) at=[expr {$t0 - 5}]n\n"
+    if {$mode eq "full"} {
+        append text "meas tran tdone when v(cal_done_a)=[expr {$vdd / 2}] rise=1\n"
+        foreach b {sign mag4 mag3 mag2 mag1 mag0} {
+            append text "meas tran b_$b find v(${b}_a) at=[expr {$t0 - 5}]n\n"
+        }
+        append text "wrdata [file join [file dirname $vvp] wave.txt] v(clk) v(rst_n) v(cal_done_a) v(sa_q) v(sa_qb) v(sae_a)\n"
     }
-    append text "wrdata [file join [file dirname $vvp] wave.txt] v(clk) v(rst_n) v(cal_done_a) v(sa_q) v(sa_qb) v(sae_a)\n"
     append text ".endc\n.end\n"
     return $text
 }
 
-proc simulate {name launch wlfall} {
+proc simulate {name mode rel} {
     global dir
     set deckfile [file join $dir $name.cir]
-    set f [open $deckfile w]; puts -nonewline $f [deck $launch $wlfall]; close $f
+    set f [open $deckfile w]; puts -nonewline $f [deck $mode $rel]; close $f
     if {[catch {exec ngspice -b $deckfile 2>@1} out]} {
         # ngspice returns non-zero on errors; the text says why, and figures rejects it
     }
@@ -188,42 +219,48 @@ proc simulate {name launch wlfall} {
     return $out
 }
 
-# ---- run 1: SAE late enough to see t(30 mV); run 2 (and at most one more): SAE where it belongs
-set nreads 0
-foreach op $ops { if {[lindex $op 0] eq "r"} { incr nreads } }
-set launch {}; set wlfall {}; set readT {}
-set k 0
-foreach op $ops {
-    set T [expr {$t0 + $tclk * [lsearch -exact $ops $op]}]
-    if {[lindex $op 0] eq "r"} { lappend launch [expr {$T + 2.2}]; lappend wlfall [expr {$T + 2.3}]; lappend readT $T }
-}
-set names {}
-for {set k 0} {$k < $nreads} {incr k} { lappend names t30_$k tsae_$k twl_$k split_$k ssb_$k q_$k }
-lappend names tdone b_sign b_mag4 b_mag3 b_mag2 b_mag1 b_mag0
-
-for {set pass 1} {$pass <= 4} {incr pass} {
-    set out [simulate run$pass $launch $wlfall]
+# One pass: run, read the figures, and move each read's launch (relative to its cycle) by
+# the time SAE landed after t(30 mV). Returns {all-splits-within-lo..hi new-launches}.
+proc pass {name mode rel names lo hi} {
+    global fig nreads corner dir
+    set out [simulate $name $mode $rel]
     if {[catch {set fig [::mostrim::ngspice::figures $out $names]} err]} {
-        puts stderr "column: run $pass at $corner failed: $err (see [file join $dir run$pass.log])"
+        puts stderr "column: run $name at $corner failed: $err (see [file join $dir $name.log])"
         exit 1
     }
     set ok 1
-    set newl {}; set neww {}
+    set new {}
     for {set k 0} {$k < $nreads} {incr k} {
         set split [expr {1000 * [dict get $fig split_$k]}]
-        if {$split < 29.0 || $split > 31.0} { set ok 0 }
-        # move this read's launch by the time SAE landed after (or before) t(30 mV)
+        if {$split < $lo || $split > $hi} { set ok 0 }
         set err [expr {([dict get $fig tsae_$k] - [dict get $fig t30_$k]) * 1e9}]
-        set tnew [expr {[lindex $launch $k] - $err}]
-        lappend newl $tnew
-        # the row select ends while SAE is still high; SAE itself cuts the word line off
-        lappend neww [expr {$tnew + 2.0}]
+        lappend new [expr {[lindex $rel $k] - $err}]
     }
-    if {$pass > 1 && $ok} break
-    set launch $newl; set wlfall $neww
+    return [list $ok $new]
+}
+
+set nreads 0
+foreach op $ops { if {[lindex $op 0] eq "r"} { incr nreads } }
+set names {}
+for {set k 0} {$k < $nreads} {incr k} { lappend names t30_$k tsae_$k twl_$k split_$k ssb_$k q_$k }
+
+# ---- timing runs: SAE first late enough to see t(30 mV), then moved onto it
+set rel [lrepeat $nreads 2.2]
+set ok 0
+for {set n 1} {$n <= 5 && !$ok} {incr n} {
+    lassign [pass timing$n timing $rel $names 29.5 30.5] ok next
+    if {$n == 1} { set ok 0 }
+    if {!$ok} { set rel $next }
+}
+# ---- full runs: calibration by the logic, then the same launches; the split is checked here
+lappend names tdone b_sign b_mag4 b_mag3 b_mag2 b_mag1 b_mag0
+for {set pass 1} {$pass <= 2} {incr pass} {
+    lassign [pass run$pass full $rel $names 29.0 31.0] ok next
+    if {$ok} break
+    set rel $next
 }
 if {!$ok} {
-    puts stderr "column: at $corner the split at SAE missed 29..31 mV after $pass runs"
+    puts stderr "column: at $corner the split at SAE missed 29..31 mV after $pass full runs"
     for {set k 0} {$k < $nreads} {incr k} { puts stderr "  read $k: split [expr {1000 * [dict get $fig split_$k]}] mV" }
     exit 1
 }
@@ -291,4 +328,4 @@ puts "split_max_mv = [format %.3f $smax]"
 puts "ssb_min_mv = [format %.3f $ssbmin]"
 puts "wl_overlap_max_ps = [format %.1f $ovmax]"
 puts "latch_margin_ns = [format %.3f $margin]"
-puts "runs = $pass"
+puts "runs = [expr {$n - 1 + $pass}]"

@@ -16,7 +16,8 @@
 * the wrong way never raises the measured output, its measure fails and the run fails.
 *
 * Prints: delay_pos_ns, delay_neg_ns (the two reads), sense_delay_ns (the worse), and
-* ssb_pos_mv, ssb_neg_mv: S - SB (read 1) and SB - S (read 0) as SAE crosses VDD/2.
+* ssb_pos_mv, ssb_neg_mv: S - SB (read 1) and SB - S (read 0) as SAE at the pin crosses 10% of
+* VDD, before the latch's devices turn on: the split that the latch is given.
 
 .include cells/mostrim_column.spice
 
@@ -74,15 +75,16 @@ set num_threads=1
 save v(vdd) v(sae_a) v(xcol.q) v(xcol.qb) v(xcol.s) v(xcol.sb)
 tran 5p 19.5n
 let vh = 0.5 * v(vdd)[0]
+let v10 = 0.1 * v(vdd)[0]
 let ssb = v(xcol.s) - v(xcol.sb)
 * read 1 (+30 mV): QB rises
 meas tran tsae_p when v(sae_a)=$&vh rise=1 td=5n
 meas tran tout_p when v(xcol.qb)=$&vh rise=1 td=5n
-meas tran ssb_p find ssb when v(sae_a)=$&vh rise=1 td=5n
+meas tran ssb_p find ssb when v(sae_a)=$&v10 rise=1 td=5n
 * read 2 (-30 mV): Q rises
 meas tran tsae_n when v(sae_a)=$&vh rise=1 td=15n
 meas tran tout_n when v(xcol.q)=$&vh rise=1 td=15n
-meas tran ssb_n find ssb when v(sae_a)=$&vh rise=1 td=15n
+meas tran ssb_n find ssb when v(sae_a)=$&v10 rise=1 td=15n
 let delay_pos_ns = 1e9 * (tout_p - tsae_p)
 let delay_neg_ns = 1e9 * (tout_n - tsae_n)
 let ssb_pos_mv = 1e3 * ssb_p

@@ -41,50 +41,62 @@ source [file join $_here kitcells.tcl]
 namespace eval ::mostrim::decide {
     variable root [file dirname [file dirname $::_here]]
     variable state [dict create]
-    # times (ns) of the deck; the read is 1.5 ns after SAE crosses VDD/2 at its pin
-    variable t_read 4.0
+    # Q - QB is read 4.5 ns after SAE crosses VDD/2 at its pin (about 2.5 ns), as the
+    # calibration takes a decision: SAE is high for the half cycle (5 ns) and the output
+    # latch holds the decision to the next rising edge
+    variable t_read 7.0
+    # largest transient step (ns)
+    variable t_max 0.1
     variable bits {tl4 tl3 tl2 tl1 tl0 tr4 tr3 tr2 tr1 tr0 hl hr}
 }
 unset _here
 
 proc ::mostrim::decide::deck {path header netlist} {
     variable root
-    variable t_read
     variable bits
     set kit [::mostrim::kitcells::write {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__nand2_1} \
         [file join [file dirname $path] kitcells.spice]]
     set t "* Mostrim offset decision (written by benches/lib/decide.tcl)\n"
     append t ".include $header\n.include $netlist\n"
     append t ".include [file join $root cells mostrim_column.spice]\n.include $kit\n"
-    # levels: vin_mv (DL - DLB), mode (1 offset, 0 search), the code's pins (0 or 1)
-    append t ".param vin_mv=0 mode=1 [join [lmap b $bits {set b $b=0}]]\n"
     append t "VDD vdd 0 {vdd}\n"
-    # PCH_B: precharge on 0..1 ns, off after it in offset mode; held on in search mode
-    append t "Vpch pch_s 0 pwl(0 0 1n 0 1.05n {vdd * mode})\n"
+    # PCH_B: precharge on 0..1 ns, then off (offset mode; search mode alters the last level to 0)
+    append t "Vpch pch_s 0 pwl(0 0 1n 0 1.05n {vdd})\n"
     append t "Xbpch pch_s 0 0 vdd vdd pch_a sky130_fd_sc_hd__buf_4\n"
     # SAE: the source rises at 2.40 ns; the buffer puts VDD/2 at the pin near 2.5 ns
     append t "Vsae sae_s 0 pwl(0 0 2.4n 0 2.45n {vdd})\n"
     append t "Xbsae sae_s 0 0 vdd vdd sae_a sky130_fd_sc_hd__buf_4\n"
+    # the code's pins, each a level altered between decisions
     foreach b $bits {
-        append t "V$b ${b}_s 0 {vdd * $b}\nXb$b ${b}_s 0 0 vdd vdd ${b}_a sky130_fd_sc_hd__buf_2\n"
+        append t "V$b ${b}_s 0 0\nXb$b ${b}_s 0 0 vdd vdd ${b}_a sky130_fd_sc_hd__buf_2\n"
     }
     # the split: one bitline held at vdd, the other lowered by |vin|, each through 2 kOhm
-    # (a read's cell current into the bitline, as a source resistance); BL0 and BLB0 are
-    # the column's own nets, reached by their flattened names
-    append t "Vsl sl 0 {vdd - max(-vin_mv, 0) * 1e-3}\nRsl sl xcol.bl0 2k\n"
-    append t "Vslb slb 0 {vdd - max(vin_mv, 0) * 1e-3}\nRslb slb xcol.blb0 2k\n"
+    # (the source resistance of the bench's split); BL0 and BLB0 are the column's own
+    # nets, reached by their flattened names
+    append t "Vsl sl 0 {vdd}\nRsl sl xcol.bl0 2k\n"
+    append t "Vslb slb 0 {vdd}\nRslb slb xcol.blb0 2k\n"
     # rows idle, no write, D = 0, pair 0 selected (SEL0_B = 0, SEL1_B = 1): static levels
     set wl [lrepeat 16 0]
     append t "Xcol [join $wl] pch_a 0 vdd 0 0 0 sae_a [join [lmap b $bits {set b ${b}_a}]] sa_q sa_qb vdd 0 mostrim_column\n"
-    # the output latch's next stage, as in the column bench; the latch starts from a state
-    append t "Cq sa_q 0 2f\nCqb sa_qb 0 2f\n.ic v(sa_q)=0\n"
-    append t ".save v(xcol.q) v(xcol.qb)\n.end\n"
+    # the output latch's next stage, as in the column bench
+    append t "Cq sa_q 0 2f\nCqb sa_qb 0 2f\n"
+    # latches start from a known state: the output latch, and the cells (alternate data)
+    set ic [list v(sa_q)=0]
+    for {set c 0} {$c < 2} {incr c} {
+        for {set r 0} {$r < 16} {incr r} {
+            lappend ic "v(xcol.xc${c}r$r.[expr {($r + $c) % 2 ? "qb" : "q"}])=0"
+        }
+    }
+    append t ".ic [join $ic]\n"
+    # no operating-point listing at each transient; keep only Q and QB
+    append t ".options noinit\n.save v(xcol.q) v(xcol.qb)\n.end\n"
     set f [::open $path w]; puts -nonewline $f $t; ::close $f
     return $path
 }
 
 proc ::mostrim::decide::open {dir args} {
     variable state
+    variable bits
     set o [dict create -header "" -netlist "" -timeout 120000]
     if {[llength $args] % 2} { error "decide::open: option without a value" }
     foreach {k v} $args {
@@ -98,20 +110,22 @@ proc ::mostrim::decide::open {dir args} {
         }
         if {![file readable [dict get $o $k]]} { error "decide::open: cannot read [dict get $o $k]" }
     }
-    # the supply is the header's .param vdd
+    # the supply and the temperature are the header's
     set f [::open [dict get $o -header]]; set h [read $f]; ::close $f
     if {![regexp -line {^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$} $h -> vdd]} {
         error "decide::open: no .param vdd in [dict get $o -header]"
     }
-    set temp ""
-    regexp -line {^\.temp\s+([0-9.eE+-]+)\s*$} $h -> temp
+    if {![regexp -line {^\.temp\s+([0-9.eE+-]+)\s*$} $h -> temp]} {
+        error "decide::open: no .temp in [dict get $o -header]"
+    }
     file mkdir $dir
     set deck [deck [file join $dir decide.cir] [dict get $o -header] [dict get $o -netlist]]
     set s [::mostrim::ngspice::open $deck -log [file join $dir decide.log] -timeout [dict get $o -timeout]]
-    set params [dict create vin_mv 0 mode 1]
-    variable bits
-    foreach b $bits { dict set params $b 0 }
-    dict set state $s [dict create params $params vdd [expr {double($vdd)}] temp $temp count 0]
+    # the sources' levels as the deck sets them
+    set applied [dict create vdd $vdd vsae $vdd vpch $vdd vsl $vdd vslb $vdd]
+    foreach b $bits { dict set applied v$b 0 }
+    dict set state $s [dict create applied $applied vdd [expr {double($vdd)}] \
+        temp [expr {double($temp)}] count 0]
     return $s
 }
 
@@ -126,8 +140,8 @@ proc ::mostrim::decide::count {s} {
     dict get $state $s count
 }
 
-# The code's pins from a legs dict.
-proc ::mostrim::decide::LegParams {legs} {
+# The levels (V) of the code's sources from a legs dict, at supply vdd.
+proc ::mostrim::decide::LegLevels {legs vdd} {
     foreach k {tl tr hl hr} {
         if {![dict exists $legs $k]} { error "decide: legs lack $k: $legs" }
     }
@@ -137,49 +151,75 @@ proc ::mostrim::decide::LegParams {legs} {
             error "decide: $n = '$v', 0..$max expected"
         }
     }
-    set p [dict create hl $hl hr $hr]
+    set p [dict create vhl [expr {$hl * $vdd}] vhr [expr {$hr * $vdd}]]
     for {set i 4} {$i >= 0} {incr i -1} {
-        dict set p tl$i [expr {($tl >> $i) & 1}]
-        dict set p tr$i [expr {($tr >> $i) & 1}]
+        dict set p vtl$i [expr {(($tl >> $i) & 1) * $vdd}]
+        dict set p vtr$i [expr {(($tr >> $i) & 1) * $vdd}]
     }
     return $p
 }
 
-# One transient with the given .param values; returns 1, 0 or u.
+# Every source of the deck at supply vdd: the code, the mode (1 offset, 0 search) and
+# the split vin_mv (positive: DL above DLB, so BLB0 is the lowered line).
+proc ::mostrim::decide::Levels {legs mode vin_mv vdd} {
+    set v [dict merge [LegLevels $legs $vdd] [dict create vdd $vdd vsae $vdd \
+        vpch [expr {$mode * $vdd}] \
+        vsl [expr {$vdd - max(-$vin_mv, 0) * 1e-3}] \
+        vslb [expr {$vdd - max($vin_mv, 0) * 1e-3}]]]
+    dict map {k x} $v { format %.7g $x }
+}
+
+# Sources are changed by alter, between transients of one circuit: no re-parse, so the
+# mismatch sample stays the same circuit. One transient; returns 1, 0 or u.
 proc ::mostrim::decide::Decide {s want} {
     variable state
     variable t_read
-    set cur [dict get $state $s params]
+    set cur [dict get $state $s applied]
     set cmds {}
     dict for {k v} $want {
-        if {![dict exists $cur $k]} { error "decide: no parameter $k" }
-        if {[dict get $cur $k] != $v} { lappend cmds "alterparam $k=$v" }
+        if {![dict exists $cur $k]} { error "decide: no source $k" }
+        if {[dict get $cur $k] == $v} continue
+        switch -- $k {
+            vpch { lappend cmds "alter @vpch\[pwl\] = \[ 0 0 1n 0 1.05n $v \]" }
+            vsae { lappend cmds "alter @vsae\[pwl\] = \[ 0 0 2.4n 0 2.45n $v \]" }
+            default { lappend cmds "alter $k dc=$v" }
+        }
     }
-    if {[llength $cmds]} { lappend cmds reset }
-    lappend cmds "tran 10p [expr {$t_read + 0.05}]n 0 50p" \
+    variable t_max
+    lappend cmds "tran 10p [expr {$t_read + 0.05}]n 0 ${t_max}n" \
         "meas tran vq find v(xcol.q) at=${t_read}n" "meas tran vqb find v(xcol.qb) at=${t_read}n" \
         "destroy all"
     set text [::mostrim::ngspice::run $s $cmds]
+    dict set state $s applied [dict merge $cur $want]
+    # the temperature ngspice ran at must be the one asked for
+    if {![regexp {Doing analysis at TEMP = ([-0-9.eE+]+)} $text -> t]} {
+        error "decide: no temperature in the transient's output"
+    }
+    if {abs($t - [dict get $state $s temp]) > 1e-6} {
+        error "decide: transient ran at $t C, not [dict get $state $s temp] C"
+    }
     set d [::mostrim::ngspice::figures $text {vq vqb}]
-    dict set state $s params [dict merge $cur $want]
     dict set state $s count [expr {[dict get $state $s count] + 1}]
     return [::mostrim::offset::classify [dict get $d vq] [dict get $d vqb] [dict get $state $s vdd]]
 }
 
 proc ::mostrim::decide::offset {s legs vin_mv} {
+    variable state
     if {![::mostrim::offset::IsNumber $vin_mv]} { error "decide: vin_mv = '$vin_mv'" }
-    # the split to 1 uV, so that a probe is never rounded onto 0 mV
-    Decide $s [dict merge [LegParams $legs] [dict create mode 1 vin_mv [format %.4f $vin_mv]]]
+    Decide $s [Levels $legs 1 $vin_mv [dict get $state $s vdd]]
 }
 
 proc ::mostrim::decide::search {s legs} {
-    Decide $s [dict merge [LegParams $legs] [dict create mode 0 vin_mv 0]]
+    variable state
+    Decide $s [Levels $legs 0 0 [dict get $state $s vdd]]
 }
 
 proc ::mostrim::decide::bisect {s legs args} {
     ::mostrim::offset::bisect [list ::mostrim::decide::offset $s $legs] {*}$args
 }
 
+# Bisection in a bracket around a guess; a bracket whose ends decide alike (or one
+# unresolved) is widened four times a side and the bisection redone, up to -200..200 mV.
 proc ::mostrim::decide::near {s legs guess args} {
     set o [dict create -below 2.0 -above 2.0 -resolution 0.1]
     foreach {k v} $args {
@@ -188,6 +228,7 @@ proc ::mostrim::decide::near {s legs guess args} {
     }
     set below [dict get $o -below]
     set above [dict get $o -above]
+    set widened 0
     while 1 {
         set lo [expr {max(-200.0, $guess - $below)}]
         set hi [expr {min(200.0, $guess + $above)}]
@@ -198,10 +239,12 @@ proc ::mostrim::decide::near {s legs guess args} {
             if {$lo <= -200.0 && $hi >= 200.0} { return -options $opt $r }
             set below [expr {4 * $below}]
             set above [expr {4 * $above}]
+            incr widened
             continue
         }
         dict set r lo $lo
         dict set r hi $hi
+        dict set r widened $widened
         return $r
     }
 }
@@ -210,18 +253,19 @@ proc ::mostrim::decide::sar {s} {
     ::mostrim::sar::search [list ::mostrim::decide::search $s]
 }
 
-# Temperature of the circuit: option temp, then reset; checked by reading it back.
+# Temperature: option temp acts on the next analysis (a reset would restore the header's
+# .temp); each transient's reported temperature is checked against it.
 proc ::mostrim::decide::temp {s t} {
     variable state
     if {![::mostrim::offset::IsNumber $t]} { error "decide::temp: '$t'" }
-    set text [::mostrim::ngspice::run $s [list "option temp=$t" reset "print @@temp_probe"]]
-    dict set state $s temp $t
+    ::mostrim::ngspice::run $s [list "option temp=$t"]
+    dict set state $s temp [expr {double($t)}]
 }
 
+# Supply: every source of the deck follows it at the next decision (alter, no re-parse).
 proc ::mostrim::decide::vdd {s v} {
     variable state
     if {![::mostrim::offset::IsNumber $v] || $v <= 0} { error "decide::vdd: '$v'" }
-    ::mostrim::ngspice::run $s [list "alterparam vdd=$v" reset]
     dict set state $s vdd [expr {double($v)}]
 }
 
