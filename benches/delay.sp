@@ -73,7 +73,7 @@ Cqb sa_qb 0 2f
 .control
 set num_threads=1
 save v(vdd) v(sae_a) v(xcol.q) v(xcol.qb) v(xcol.s) v(xcol.sb)
-tran 5p 19.5n
+tran 10p 19.5n
 let vh = 0.5 * v(vdd)[0]
 let v10 = 0.1 * v(vdd)[0]
 let ssb = v(xcol.s) - v(xcol.sb)

@@ -28,7 +28,11 @@
 * buffers' own stages.
 *
 * Prints: column_energy_fj, driver_energy_fj and read_energy_fj (their sum), and split_1_mv,
-* split_2_mv: the selected bitline split as SAE crosses VDD/2 at the column's pin.
+* split_2_mv: the selected bitline split as SAE crosses VDD/2 at the column's pin. The data
+* out (SA_QB) must be 1 after read 1 and 0 after read 2, else read_energy_fj is not printed.
+* The launch times were set from a first run at tt with SAE late: t(30 mV) = 1.804 and
+* 11.810 ns, SAE source to VDD/2 at the column's pin 0.217 ns. At another corner or after a
+* change of the cells the split at SAE moves off 30 mV: read split_1_mv and split_2_mv.
 
 .include cells/mostrim_column.spice
 
@@ -36,7 +40,7 @@ Vcol vdd_col 0 {vdd}
 Vbuf vdd_buf 0 {vdd}
 Vdd vdd 0 {vdd}
 
-.param launch1=1.608n launch2=11.619n
+.param launch1=1.587n launch2=11.593n
 
 * PCH_B and SAE through kit buffers, as the logic drives them in use
 Vpch pch_s 0 pwl(0 0 1n 0 1.05n {vdd} 6.5n {vdd} 6.55n 0 11n 0 11.05n {vdd} 16.5n {vdd} 16.55n 0)
@@ -86,7 +90,7 @@ Cqb sa_qb 0 2f
 set num_threads=1
 save v(vdd) v(vdd_col) v(vdd_buf) i(vcol) i(vbuf) v(pch_b_a) v(sae_a) v(sa_q) v(sa_qb)
 + v(xcol.bl0) v(xcol.blb0)
-tran 5p 17.5n
+tran 8p 17.5n
 let vh = 0.5 * v(vdd)[0]
 let split = v(xcol.bl0) - v(xcol.blb0)
 * the window: PCH_B falls at the column's pin
@@ -109,7 +113,12 @@ meas tran ecol integ pcol from=$&tw1 to=$&tw2
 meas tran ebuf integ pbuf from=$&tw1 to=$&tw2
 let column_energy_fj = 1e15 * ecol
 let driver_energy_fj = 1e15 * ebuf
-let read_energy_fj = column_energy_fj + driver_energy_fj
+* a read that resolved the wrong way leaves read_energy_fj unset, so the run fails
+if q_1 > vh
+  if q_2 < vh
+    let read_energy_fj = column_energy_fj + driver_energy_fj
+  end
+end
 let split_1_mv = 1e3 * s_1
 let split_2_mv = -1e3 * s_2
 print column_energy_fj

@@ -80,13 +80,18 @@ MNQB nfet QB SB VSS VSS
 EOF
   ;;
   mostrim_trim)
-    echo "S SB TAIL TL4 TL3 TL2 TL1 TL0 TR4 TR3 TR2 TR1 TR0 HL HR VSS"
+    echo "S SB TAIL TL4 TL3 TL2 TL1 TL0 TR4 TR3 TR2 TR1 TR0 HL HR VSS VDD"
     for k in 4 3 2 1 0 H; do
-      t=TL$k r=TR$k; [ $k = H ] && t=HL r=HR
-      echo "MNLS$k nfet S SB NL$k VSS"
-      echo "MNLW$k nfet NL$k $t TAIL VSS"
-      echo "MNRS$k nfet SB S NR$k VSS"
-      echo "MNRW$k nfet NR$k $r TAIL VSS"
+      for s in L R; do
+        c=T$s$k; [ $k = H ] && c=H$s
+        d=S g=SB; [ $s = R ] && d=SB g=S
+        echo "MN${s}S$c nfet $d $g N$s$c VSS"
+        echo "MN${s}W$c nfet N$s$c G$s$c TAIL VSS"
+        echo "MP${s}A$c pfet M$s$c $c VDD VDD"
+        echo "MN${s}A$c nfet M$s$c $c VSS VSS"
+        echo "MP${s}B$c pfet G$s$c M$s$c VDD VDD"
+        echo "MN${s}B$c nfet G$s$c M$s$c VSS VSS"
+      done
     done
   ;;
   esac
@@ -189,17 +194,22 @@ for leaf in $LEAVES; do
       [ "$(d $1 W)/$(d $1 L)" = "$(d $2 W)/$(d $2 L)" ] || why="$why $1 and $2 unmatched;"
     done ;;
   mostrim_trim)
-    l0=$(d MNLW0 L); w0=$(d MNLW0 W)
+    # cells/gen_trim.tcl: switch W = 0.84 x 2^k x 0.97^k (half leg 0.42), one common L;
+    # short W = max(0.42, W/2); driver P = max(0.42, W/2), N = max(0.42, W/4); banks equal
+    l0=$(d MNLWTL0 L)
     for k in 4 3 2 1 0 H; do
       for s in L R; do
-        ws=$(d MN${s}W$k W); ls=$(d MN${s}W$k L); wsh=$(d MN${s}S$k W)
-        [ "$ls" = "$l0" ] || why="$why MN${s}W$k L=$ls, not the common $l0;"
-        r=$([ $k = H ] && echo 0.5 || echo $((1 << k)))
-        holds "$ws $w0 $r" "a[1] > a[2] * a[3] * (1 - 1e-6) && a[1] < a[2] * a[3] * (1 + 1e-6)" ||
-          why="$why MN${s}W$k W=$ws, not $r x $w0;"
-        holds "$wsh $ws" "(m = (a[2] / 2 > 0.42) ? a[2] / 2 : 0.42) && a[1] > m * (1 - 1e-6) && a[1] < m * (1 + 1e-6)" ||
-          why="$why MN${s}S$k W=$wsh, not max(0.42, $ws / 2);"
-        [ "$(d MN${s}S$k L)" = "$(d MNLS$k L)" ] || why="$why MN${s}S$k L differs from the left bank;"
+        c=T$s$k; [ $k = H ] && c=H$s
+        ws=$(d MN${s}W$c W); ls=$(d MN${s}W$c L)
+        [ "$ls" = "$l0" ] || why="$why MN${s}W$c L=$ls, not the common $l0;"
+        want=$([ $k = H ] && echo 0.42 || awk -v k=$k 'BEGIN { printf "%g", int(0.84 * 2^k * 0.97^k * 100 + 0.5) / 100 }')
+        holds "$ws $want" "a[1] > a[2] * (1 - 1e-6) && a[1] < a[2] * (1 + 1e-6)" || why="$why MN${s}W$c W=$ws, not $want;"
+        for pair in "MN${s}S$c 2" "MP${s}B$c 2" "MN${s}B$c 4"; do
+          set -- $pair
+          holds "$(d $1 W) $ws $2" "(m = (a[2] / a[3] > 0.42) ? a[2] / a[3] : 0.42) && a[1] > m - 0.006 && a[1] < m + 0.006" ||
+            why="$why $1 W=$(d $1 W), not max(0.42, $ws / $2);"
+        done
+        [ "$(d MN${s}S$c L)" = "0.15" ] || why="$why MN${s}S$c L is not 0.15;"
       done
     done ;;
   esac

@@ -1,16 +1,23 @@
 # decide.tcl -- one offset decision of the sense amplifier on transistors, for the
-# cal, trim and drift benches. One ngspice pipe session (ngspice.tcl) on one deck:
-# a mismatch sample stays one circuit while the code, the split, the mode, the supply
-# and the temperature change by alterparam / option temp and reset.
+# cal, trim and drift benches. One ngspice pipe session (ngspice.tcl) on one deck, loaded
+# once: a mismatch sample stays one circuit while the code, the split, the mode and the
+# supply change by `alter` of the deck's sources and the temperature by `option temp`
+# (no reset: a reset re-parses the deck, costs more than a transient, and restores the
+# header's .temp). Each transient's reported temperature is checked.
 #
 # The deck instantiates mostrim_column as cells/mostrim_column.spice defines it: every WL
 # low, WE0 = WE1 = 0, D = 0, SEL0_B = 0 (pair 0 selected), SEL1_B = 1. PCH_B and SAE come
 # through sky130_fd_sc_hd__buf_4, TL*, TR*, HL and HR through buf_2, from sources with
-# 50 ps edges whose levels are .params. The split source holds one bitline at vdd and
-# lowers the other by |vin| through 2 kOhm each (positive vin: DL above DLB, BLB0 lowered).
+# 50 ps edges. The split source holds one bitline at vdd and lowers the other by |vin|,
+# each through 2 kOhm (positive vin: DL above DLB, so BLB0 is lowered).
 #   offset mode: PCH_B low 0..1 ns, then high; S/SB settle on the split for 1.5 ns;
-#                SAE crosses VDD/2 at its pin at about 2.5 ns; Q - QB read at 4.0 ns.
+#                SAE crosses VDD/2 at its pin at 2.61 ns (tt; 2.73 ss_cold, 2.59 ff_hot).
 #   search mode: PCH_B low throughout, vin = 0 (calibration: inputs at the precharge level).
+# Q - QB is read at 7.0 ns, about 4.4 ns after SAE: the calibration takes its decision
+# up to a half cycle (5 ns) after SAE. Read 1.5 ns after SAE, inputs within about +-3 mV
+# of the flip (tt, nominal die) were still unresolved, too wide for a 0.1 mV bisection;
+# read at 7.0 ns that band is under 0.01 mV at tt and under 0.2 mV at fs_hot and sf_cold
+# (code 0), and 1.3..2.9 mV wide at ss_cold (every code), where it limits the offset.
 # A decision is 1 when Q is high (S fell: the latch read DL below DLB), 0 when QB is high,
 # u when they are less than VDD/2 apart at the read (offset::classify).
 #
@@ -18,9 +25,10 @@
 #   ::mostrim::decide::offset $s LEGS VIN_MV     -> 1 | 0 | u   (offset mode)
 #   ::mostrim::decide::search $s LEGS            -> 1 | 0 | u   (search mode)
 #   ::mostrim::decide::bisect $s LEGS ?bisect options?   -> offset::bisect's dict
-#   ::mostrim::decide::near $s LEGS GUESS_MV ?-below mV? ?-above mV?
+#   ::mostrim::decide::near $s LEGS GUESS_MV ?-below mV? ?-above mV? ?-resolution mV?
 #       bisection over GUESS-below .. GUESS+above; when the ends do not decide opposite,
 #       the bracket widens (x4 a side) up to -200..200 mV and the bisection is redone
+#       (bracket, below, with this session's decisions)
 #   ::mostrim::decide::sar $s                    -> sar::search's dict, on this session
 #   ::mostrim::decide::temp $s T ; ::mostrim::decide::vdd $s V ; ::mostrim::decide::count $s
 #   ::mostrim::decide::close $s
@@ -28,6 +36,8 @@
 # Any ngspice error, failed measure or unparsed value is an error, never a decision.
 #
 # Pure helpers, with no simulator (tested in tests/test_benches.tcl):
+#   ::mostrim::decide::bracket DECIDE GUESS_MV ?options?   -> as near, DECIDE vin -> 1|0|u
+#   ::mostrim::decide::Levels LEGS MODE VIN_MV VDD          -> dict source -> volts
 #   ::mostrim::decide::sweep_figures OFFSETS -> dict range_positive_mv range_negative_mv
 #       step_max_mv step_max_code lsb_mv, from a dict code -> offset over -31..31
 #   ::mostrim::decide::shift_max REF OTHERS  -> largest |other - ref|
@@ -41,12 +51,12 @@ source [file join $_here kitcells.tcl]
 namespace eval ::mostrim::decide {
     variable root [file dirname [file dirname $::_here]]
     variable state [dict create]
-    # Q - QB is read 4.5 ns after SAE crosses VDD/2 at its pin (about 2.5 ns), as the
-    # calibration takes a decision: SAE is high for the half cycle (5 ns) and the output
+    # Q - QB is read at 7.0 ns, about 4.4 ns after SAE crosses VDD/2 at its pin, as the
+    # calibration takes a decision: SAE is high for a half cycle (5 ns) and the output
     # latch holds the decision to the next rising edge
     variable t_read 7.0
-    # largest transient step (ns)
-    variable t_max 0.1
+    # largest transient step (ns): the step is set by reltol, not by this bound
+    variable t_max 0.5
     variable bits {tl4 tl3 tl2 tl1 tl0 tr4 tr3 tr2 tr1 tr0 hl hr}
 }
 unset _here
@@ -63,7 +73,7 @@ proc ::mostrim::decide::deck {path header netlist} {
     # PCH_B: precharge on 0..1 ns, then off (offset mode; search mode alters the last level to 0)
     append t "Vpch pch_s 0 pwl(0 0 1n 0 1.05n {vdd})\n"
     append t "Xbpch pch_s 0 0 vdd vdd pch_a sky130_fd_sc_hd__buf_4\n"
-    # SAE: the source rises at 2.40 ns; the buffer puts VDD/2 at the pin near 2.5 ns
+    # SAE: the source rises at 2.40 ns; VDD/2 at the pin at 2.61 ns (tt)
     append t "Vsae sae_s 0 pwl(0 0 2.4n 0 2.45n {vdd})\n"
     append t "Xbsae sae_s 0 0 vdd vdd sae_a sky130_fd_sc_hd__buf_4\n"
     # the code's pins, each a level altered between decisions
@@ -88,8 +98,11 @@ proc ::mostrim::decide::deck {path header netlist} {
         }
     }
     append t ".ic [join $ic]\n"
-    # no operating-point listing at each transient; keep only Q and QB
-    append t ".options noinit\n.save v(xcol.q) v(xcol.qb)\n.end\n"
+    # reltol 1e-5: node tolerance of 18 uV at 1.8 V, so that a 0.1 mV flip is the
+    # latch's and not the solver's (the flip of code 31 at tt, against reltol 1e-6:
+    # 0.4..3.0 mV off at 1e-3, 0.6..0.8 mV at 1e-4, 0.1..0.14 mV at 1e-5, for steps
+    # bounded at 0.05..0.5 ns); no operating-point listing; keep only Q and QB
+    append t ".options noinit reltol=1e-5\n.save v(xcol.q) v(xcol.qb)\n.end\n"
     set f [::open $path w]; puts -nonewline $f $t; ::close $f
     return $path
 }
@@ -218,22 +231,28 @@ proc ::mostrim::decide::bisect {s legs args} {
     ::mostrim::offset::bisect [list ::mostrim::decide::offset $s $legs] {*}$args
 }
 
-# Bisection in a bracket around a guess; a bracket whose ends decide alike (or one
-# unresolved) is widened four times a side and the bisection redone, up to -200..200 mV.
-proc ::mostrim::decide::near {s legs guess args} {
+# Bisection (offset::bisect) in a bracket around a guess; a bracket whose ends decide
+# alike, or one of them unresolved, is widened four times a side and the bisection redone,
+# up to -200..200 mV. DECIDE is called as {*}$decide vin_mv. Adds lo, hi and widened.
+proc ::mostrim::decide::bracket {decide guess args} {
     set o [dict create -below 2.0 -above 2.0 -resolution 0.1]
+    if {[llength $args] % 2} { error "decide::bracket: option without a value" }
     foreach {k v} $args {
-        if {![dict exists $o $k]} { error "decide::near: unknown option \"$k\"" }
+        if {![dict exists $o $k]} { error "decide::bracket: unknown option \"$k\"" }
+        if {![::mostrim::offset::IsNumber $v] || $v <= 0} { error "decide::bracket: $k = '$v'" }
         dict set o $k $v
     }
+    if {![::mostrim::offset::IsNumber $guess]} { error "decide::bracket: guess = '$guess'" }
     set below [dict get $o -below]
     set above [dict get $o -above]
     set widened 0
     while 1 {
-        set lo [expr {max(-200.0, $guess - $below)}]
-        set hi [expr {min(200.0, $guess + $above)}]
-        if {[catch {bisect $s $legs -lo $lo -hi $hi -resolution [dict get $o -resolution]} r opt]} {
-            if {![string match "*ends do not decide opposite*" $r] && ![string match "*unresolved at an end*" $r]} {
+        set lo [expr {max(-200.0, min(200.0, $guess) - $below)}]
+        set hi [expr {min(200.0, max(-200.0, $guess) + $above)}]
+        if {[catch {::mostrim::offset::bisect $decide -lo $lo -hi $hi \
+                -resolution [dict get $o -resolution]} r opt]} {
+            if {![string match "*ends do not decide opposite*" $r]
+                    && ![string match "*unresolved at an end*" $r]} {
                 return -options $opt $r
             }
             if {$lo <= -200.0 && $hi >= 200.0} { return -options $opt $r }
@@ -242,11 +261,12 @@ proc ::mostrim::decide::near {s legs guess args} {
             incr widened
             continue
         }
-        dict set r lo $lo
-        dict set r hi $hi
-        dict set r widened $widened
-        return $r
+        return [dict merge $r [dict create lo $lo hi $hi widened $widened]]
     }
+}
+
+proc ::mostrim::decide::near {s legs guess args} {
+    bracket [list ::mostrim::decide::offset $s $legs] $guess {*}$args
 }
 
 proc ::mostrim::decide::sar {s} {

@@ -1,0 +1,74 @@
+# Mostrim
+
+Mostrim is analog and memory IP: the read path of an SRAM column pair in SKY130
+(nfet_01v8 and pfet_01v8; 1.62-1.98 V; -40 to 125 C), whose latch-type sense amplifier
+trims its own input offset at power-up, so that the array can fire sense enable on a 30 mV
+bitline split. Two columns of sixteen 6T cells, PMOS precharge and equalize, a 2:1 PMOS
+column mux and a write driver feed a latch sense amplifier with a sign-magnitude trim (five
+binary legs and a half leg a side); a successive-approximation search in SystemVerilog sets
+the trim code by a majority of three decisions a bit before the array may read.
+
+```
+ WL[15:0] (array's row decoder; low until cal_done)
+          +-------------------------+
+          | 2 x 16 mostrim_bitcell  |  BL0/BLB0, BL1/BLB1
+          +--+-------------------+--+
+  pch_b -- mostrim_pchmux: precharge+equalize per column and on DL/DLB; 2:1 PMOS mux -- sel_b[1:0]
+             | DL / DLB                            mostrim_wdrv -- D, we[1:0]
+          +--+--------------------------+
+  sae ----+ mostrim_sa   S, SB, TAIL ---+-- mostrim_trim -- TL[4:0] TR[4:0] HL HR
+          +--+--------------------------+
+             Q, QB --> output latch (kit NAND gates: follows Q/QB while sae is high, holds while low)
+                        --> sa_q, sa_qb --> mostrim_cal and the array's data out (sa_qb = stored bit)
+  clk, rst_n, ext_sae, ext_pch_b, ext_sel_b, ext_we --> mostrim_cal (SystemVerilog) -->
+             sae, pch_b, sel_b, we, TL, TR, HL, HR, sign, mag, cal_done
+```
+
+## Results
+
+Every figure names the run that made it. All are from the **schematic** (xschem leaves
+with junction areas and estimated wire loads, under cells/mostrim_column.spice); nothing
+is extracted yet and the real-number model is not built. Rows not met are in
+signoff/pending with their reasons; the datasheet (docs/datasheet.md) has the start-up
+procedure and the read timing.
+
+| row (limit) | figure | run |
+|---|---|---|
+| column_function_typical (read_ok = 1, tt) | **met**: 1; cal_cycles 21; S-SB at SAE 17.8 mV | `signoff sim signoff/mostrim.toml column --corner tt --samples 0` |
+| whole column at the other corners, nominal die | read_ok 1 at ss_cold, ff_hot, fs_hot, sf_cold; S-SB at SAE 9.0-20.4 mV | column bench at each corner, `--samples 0` (before the trim's local drivers) |
+| sense_delay (<= 1.5 ns, ss_cold, -40/125 C) | 0.460 / 0.449 ns (stretch 1.0 ns met too) | `signoff sim signoff/mostrim.toml delay --corner ss_cold` |
+| read_energy (<= 300 fJ, tt) | 891 fJ: not met (docs/notes/energy.md) | `signoff sim signoff/mostrim.toml energy --corner tt` |
+| trim range, step, LSB | see docs/notes/trim-lsb.md and trim-binary.md | trim bench at each corner |
+| offsets before and after trim, drift, calibration cycles over 40 samples | the last whole `signoff run` is summarised in docs/notes/signoff-run.md | `signoff run signoff/mostrim.toml` |
+
+## Commands
+
+- The main job, the sign-off of the column: `make signoff` (runs `signoff run` on every
+  configuration in signoff/).
+- The tests of the project's own code: `make test`.
+
+`make` builds the netlists (xschem), the column netlist and the RTL; `make bench B=column
+C=tt` runs one bench at one corner while designing.
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on this machine (`signoff
+help`). It is the project's sign-off: only its last line **SIGNOFF PASS** is signed off;
+SIGNOFF OPEN means that everything that failed stands in signoff/pending. Besides it:
+ngspice 45 (with d_cosim and Icarus' ivlng), xschem, Icarus Verilog, Yosys with read_slang,
+tclsh 8.6 with tcltest, and the sky130A kit under $PDK_ROOT. CI (.ci/run) installs the
+Debian packages it calls and builds everything from source.
+
+## Layout of the repository
+
+```
+cells/      xschem leaves (.sch, .sym); mostrim_column.spice and mostrim_trim.sch are typed
+            by cells/gen_column.tcl and cells/gen_trim.tcl
+rtl/        mostrim_cal.sv and the decode table it shares (rtl/mostrim_decode.mem, typed by
+            rtl/gen_decode.tcl)
+benches/    Tcl benches (column, cal, trim, drift) and ngspice decks (delay, energy);
+            benches/lib: the offset extractor, the 1e-9 solver, the Tcl SAR, the ngspice pipe
+signoff/    mostrim.limits.toml (locked copy), mostrim.toml, pending
+tests/      own tests; cases/ (own inputs), fixtures/ (none yet), faults/ (none yet)
+docs/       datasheet, review table, design notes
+```
