@@ -9,9 +9,11 @@
 # can't be restarted inside one ngspice run, so the bench runs the same netlist under the same
 # seed again: the first run measures t(30 mV) and the SAE path's delay for each read, the next
 # run launches SAE so that it lands there. WL falls as SAE rises (their overlap is printed).
-# The bench fails unless the split at SAE lies within 29..31 mV for every read.
+# A read whose split at SAE lies outside 29..31 mV after the launch search is a failed
+# read (read_ok = 0, split_ok = 0).
 #
-# Prints: read_ok (1 when calibration finished and all four reads are right), cal_cycles,
+# Prints: read_ok (1 when calibration finished, every split at SAE lay within 29..31 mV
+# and all four reads are right), split_ok, cal_cycles,
 # code, sign, mag, split_min_mv/split_max_mv (selected bitline split as SAE crosses),
 # ssb_min_mv (smallest |S-SB| at that moment), wl_overlap_max_ps, latch_margin_ns (the
 # least time from a calibration sampling edge to the output latch's next change).
@@ -23,6 +25,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here lib ngspice.tcl]
 source [file join $here lib kitcells.tcl]
+source [file join $here lib sar.tcl]
 
 foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
     if {![info exists ::env($v)]} { puts stderr "column: $v is not set"; exit 2 }
@@ -39,7 +42,7 @@ exec iverilog -g2012 -o $vvp -P mostrim_cal.DECODE_MEM="[file join $root rtl mos
 # ---- timing (ns)
 set tclk 10.0          ;# 100 MHz; rising edges at 5, 15, 25 ...
 set trst 12.0          ;# rst_n released
-set t0 260.0           ;# first array operation; calibration must be done by then
+set t0 230.0           ;# first array operation; calibration (done at 216 ns) must end by then
 set t0c 10.0           ;# first array operation of the timing runs (no calibration)
 set edge 0.05          ;# edges of the bench's sources (ns)
 # operations: {w row col data} or {r row col expected}
@@ -69,16 +72,11 @@ proc pwl {init changes {e {}}} {
 # outputs held at their values after calibration (code 0) and SAE through bridges and a
 # digital buffer of the d_cosim's own delay. It finds each read's SAE launch cheaply; the
 # full run then checks the split at SAE itself.
-proc deck {mode rel} {
+proc deck {mode rel {code 0}} {
     global vdd t0 t0c tclk trst ops vvp root edge
     set base [expr {$mode eq "full" ? $t0 : $t0c}]
-    # the timing runs hold the reads alone, the cells starting from what the writes left
-    set run {}
-    set stored {}
-    foreach op $ops {
-        if {$mode eq "full" || [lindex $op 0] eq "r"} { lappend run $op }
-        if {[lindex $op 0] eq "w"} { dict set stored [lindex $op 2],[lindex $op 1] [lindex $op 3] }
-    }
+    # the timing runs hold the same operations (the writes leave the bitlines' history)
+    set run $ops
     set tstop [expr {$base + $tclk * [llength $run] + 1.0}]
     set ch(pch) {}; set ch(sel0) {}; set ch(sel1) {}; set ch(we0) {}; set ch(we1) {}
     set ch(sae) {}; set ch(d) {}; set ch(wl0) {}; set ch(wl1) {}
@@ -169,7 +167,14 @@ proc deck {mode rel} {
         foreach {n e} {sae ext_sae pch_b ext_pch_b sel1_b ext_sel1_b sel0_b ext_sel0_b we1 ext_we1 we0 ext_we0} {
             append text "abi$n \[$e\] \[${e}_d\] adcb\nabuf$n ${e}_d ${n}_d dbuf\nabo$n \[${n}_d\] \[${n}_r\] dacb\n"
         }
-        foreach n [lrange $outs 6 end] { append text "Vx$n ${n}_r 0 0\n" }
+        # the trim code: the one the full run found, once there has been one
+        set legs [::mostrim::sar::code_to_legs $code]
+        foreach n [lrange $outs 6 end] {
+            set v 0
+            if {[regexp {^(t[lr])(\d)$} $n -> side b]} { set v [expr {([dict get $legs $side] >> $b) & 1}] }
+            if {$n in {hl hr}} { set v [dict get $legs $n] }
+            append text "Vx$n ${n}_r 0 [expr {$v * $vdd}]\n"
+        }
     }
     # kit buffers from the logic to the column (real drive), and to the observed outputs
     foreach n $outs {
@@ -188,13 +193,12 @@ proc deck {mode rel} {
     for {set c 0} {$c < 2} {incr c} {
         for {set r 0} {$r < 16} {incr r} {
             set q [expr {($r + $c) % 2}]
-            if {$mode ne "full" && [dict exists $stored $c,$r]} { set q [dict get $stored $c,$r] }
             lappend ic "v(xcol.xc${c}r$r.q)=[expr {$q * $vdd}]" "v(xcol.xc${c}r$r.qb)=[expr {(1 - $q) * $vdd}]"
         }
     }
     lappend ic "v(sa_q)=0" "v(sa_qb)=$vdd"
     append text ".ic [join $ic]\n"
-    append text ".control\nset num_threads=1\ntran 20p ${tstop}n 0 200p\n"
+    append text ".options klu\n.control\nset num_threads=1\ntran 20p ${tstop}n 0 200p\n"
     append text [join $meas \n]\n
     if {$mode eq "full"} {
         append text "meas tran tdone when v(cal_done_a)=[expr {$vdd / 2}] rise=1\n"
@@ -207,10 +211,10 @@ proc deck {mode rel} {
     return $text
 }
 
-proc simulate {name mode rel} {
+proc simulate {name mode rel {code 0}} {
     global dir
     set deckfile [file join $dir $name.cir]
-    set f [open $deckfile w]; puts -nonewline $f [deck $mode $rel]; close $f
+    set f [open $deckfile w]; puts -nonewline $f [deck $mode $rel $code]; close $f
     if {[catch {exec ngspice -b $deckfile 2>@1} out]} {
         # ngspice returns non-zero on errors; the text says why, and figures rejects it
     }
@@ -221,9 +225,9 @@ proc simulate {name mode rel} {
 
 # One pass: run, read the figures, and move each read's launch (relative to its cycle) by
 # the time SAE landed after t(30 mV). Returns {all-splits-within-lo..hi new-launches}.
-proc pass {name mode rel names lo hi} {
+proc pass {name mode rel names lo hi {code 0}} {
     global fig nreads corner dir
-    set out [simulate $name $mode $rel]
+    set out [simulate $name $mode $rel $code]
     if {[catch {set fig [::mostrim::ngspice::figures $out $names]} err]} {
         puts stderr "column: run $name at $corner failed: $err (see [file join $dir $name.log])"
         exit 1
@@ -252,17 +256,24 @@ for {set n 1} {$n <= 5 && !$ok} {incr n} {
     if {$n == 1} { set ok 0 }
     if {!$ok} { set rel $next }
 }
-# ---- full runs: calibration by the logic, then the same launches; the split is checked here
+# ---- full runs: calibration by the logic, then the same launches; the split is checked
+# here. The full run's own history (calibration, the trim code) can move t(30 mV) by a
+# picosecond or two from the timing runs'; a miss moves the launch by the full run's own
+# error, at most twice.
 lappend names tdone b_sign b_mag4 b_mag3 b_mag2 b_mag1 b_mag0
-for {set pass 1} {$pass <= 2} {incr pass} {
+set runs [expr {$n - 1}]
+for {set pass 1} {$pass <= 3} {incr pass} {
     lassign [pass run$pass full $rel $names 29.0 31.0] ok next
+    incr runs
     if {$ok} break
     set rel $next
 }
+# A read whose split at SAE still misses 29..31 mV is not a read at the specified point:
+# the run says so (split_ok = 0) and counts as a failed read (read_ok = 0).
+set split_ok $ok
 if {!$ok} {
-    puts stderr "column: at $corner the split at SAE missed 29..31 mV after $pass full runs"
+    puts stderr "column: at $corner the split at SAE missed 29..31 mV after $runs runs"
     for {set k 0} {$k < $nreads} {incr k} { puts stderr "  read $k: split [expr {1000 * [dict get $fig split_$k]}] mV" }
-    exit 1
 }
 
 # ---- figures
@@ -318,7 +329,8 @@ set mag 0
 foreach b {mag4 mag3 mag2 mag1 mag0} { set mag [expr {2 * $mag + ([dict get $fig b_$b] > $half ? 1 : 0)}] }
 set code [expr {$sign ? -$mag : $mag}]
 
-puts "read_ok = $reads_ok"
+puts "read_ok = [expr {$reads_ok && $split_ok}]"
+puts "split_ok = $split_ok"
 puts "cal_cycles = $cycles"
 puts "code = $code"
 puts "sign = $sign"
@@ -328,4 +340,4 @@ puts "split_max_mv = [format %.3f $smax]"
 puts "ssb_min_mv = [format %.3f $ssbmin]"
 puts "wl_overlap_max_ps = [format %.1f $ovmax]"
 puts "latch_margin_ns = [format %.3f $margin]"
-puts "runs = [expr {$n - 1 + $pass}]"
+puts "runs = $runs"

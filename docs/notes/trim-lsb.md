@@ -77,3 +77,9 @@ at 7.0 ns, where the calibration takes it.
 
 One decision is one transient of the whole column (about 1970 equations), 0.55..0.8 s at
 reltol 1e-5. That puts the sweep at 3..4x the 90 s budget.
+
+## Since
+
+These figures are of the first trim (switches 2 um long, code pins from shared buffers).
+The big legs lost weight through their own gate lines; docs/notes/trim-binary.md has the
+cause, the fix (a local driver per leg, L = 2.8 um) and the trim bench's figures on it.

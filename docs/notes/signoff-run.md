@@ -1,0 +1,40 @@
+# The first whole sign-off run (schematic)
+
+`signoff run -j 8 signoff/mostrim.toml` on this machine (8 cores), commit 1b4732e plus the
+logic bench and the own rows, before signoff/pending existed: 58.5 min of wall time,
+435 core-minutes of simulation (cal about 117, column about 268, drift 37, trim 32, under an
+eight-way load). The column bench was changed while it ran (a launch search that corrects
+itself in the full run, docs/notes/column-sae-timing.md); its ss_cold samples that ran
+before that change stopped on the split check, and the later CI run is the one to read for
+the column rows. Verdict: FAIL on spec (every miss is now in signoff/pending).
+
+| row | worst figure | where | status |
+|---|---|---|---|
+| residual_offset_mean | 1.14 mV | ss_cold | met |
+| residual_offset_sigma | 1.24 mV (stretch 1.637 met too) | ss_cold | met |
+| raw_offset_mean | -0.15 mV | tt | met |
+| raw_offset_sigma | 5.53 mV | ss_cold | met |
+| goals | residual spec 8.69 mV, raw spec 33.9 mV, raw inside trim by 25.9 mV | | met |
+| trim_range_positive / negative | 59.84 / 59.84 mV | ss_cold | missed |
+| trim_step | 3.2 mV | ss_cold | missed |
+| column_function_typical | 1 | tt | met |
+| column_function | 40 of 40 read right at tt, ff_hot, fs_hot, sf_cold; at ss_cold 27 right, 5 wrong, 8 stopped on the split check | | missed |
+| sense_delay | 0.460 ns (stretch met) | ss_cold, -40 C | met |
+| temperature_drift | 1.36 mV | tt sample 24 | met |
+| read_energy | 891 fJ | tt | missed |
+| logic_reset | 0 | | met |
+| model_code_*, logic_bench, flow_* | no bench yet | | not measured |
+| own: wl_sae_overlap, latch_hold_margin, supply_shift | 283 ps, 0.34 ns, 1.88 mV | tt | met |
+
+Exact 1e-9 specification per corner (`tclsh benches/spec_signoff.tcl
+build/signoff/mostrim/spec/values.csv`, from the means and sigmas of the 40 samples):
+
+| corner | raw offset, exact (linear) mV | residual, exact (linear) mV |
+|---|---|---|
+| tt | 30.81 (30.94) | 6.72 (6.73) |
+| ss_cold | 33.80 (33.86) | 8.55 (8.69) |
+| ff_hot | 26.37 (26.48) | 5.99 (6.09) |
+| fs_hot | 29.87 (29.99) | 5.26 (5.29) |
+| sf_cold | 29.83 (29.96) | 7.55 (7.58) |
+
+Every offset is quoted before trim (raw, code 0) and after (residual, at the found code).
