@@ -34,12 +34,21 @@ procedure and the read timing.
 
 | row (limit) | figure | run |
 |---|---|---|
-| column_function_typical (read_ok = 1, tt) | **met**: 1; cal_cycles 21; S-SB at SAE 17.8 mV | `signoff sim signoff/mostrim.toml column --corner tt --samples 0` |
-| whole column at the other corners, nominal die | read_ok 1 at ss_cold, ff_hot, fs_hot, sf_cold; S-SB at SAE 9.0-20.4 mV | column bench at each corner, `--samples 0` (before the trim's local drivers) |
-| sense_delay (<= 1.5 ns, ss_cold, -40/125 C) | 0.460 / 0.449 ns (stretch 1.0 ns met too) | `signoff sim signoff/mostrim.toml delay --corner ss_cold` |
-| read_energy (<= 300 fJ, tt) | 891 fJ: not met (docs/notes/energy.md) | `signoff sim signoff/mostrim.toml energy --corner tt` |
-| trim range, step, LSB | see docs/notes/trim-lsb.md and trim-binary.md | trim bench at each corner |
-| offsets before and after trim, drift, calibration cycles over 40 samples | the last whole `signoff run` is summarised in docs/notes/signoff-run.md | `signoff run signoff/mostrim.toml` |
+| column_function_typical (read_ok = 1, tt) | **met**: 1; cal_cycles 21; S-SB at SAE 17.7 mV | `signoff sim signoff/mostrim.toml column --corner tt --samples 0` |
+| column_function (40 samples, five corners) | met at tt, ff_hot, fs_hot, sf_cold; **missed** at ss_cold (S-SB at SAE about 9 mV) | first whole sign-off run, docs/notes/signoff-run.md |
+| residual offset after trim (spec <= 16 mV; stretch 10) | **met**: worst 8.7 mV (ss_cold), exact 1e-9 bound 8.55 mV; 5.3-6.7 mV elsewhere | same run; `tclsh benches/spec_signoff.tcl` |
+| raw offset before trim (inside the trim range) | **met**: worst 33.9 mV (ss_cold), 25.9 mV inside the narrowest range | same run |
+| trim range >= 60 mV, step <= 3 mV | met at tt, ff_hot, fs_hot, sf_cold; **missed** at ss_cold (59.8 mV, 3.2 mV) | same run; docs/notes/trim-binary.md |
+| calibration cycles (<= 48) | 21 | column bench |
+| sense_delay (<= 1.5 ns, ss_cold, -40/125 C) | **met**: 0.460 / 0.449 ns (stretch 1.0 ns met too) | `signoff sim signoff/mostrim.toml delay --corner ss_cold` |
+| temperature_drift (<= 6 mV, 40 samples, tt) | **met**: 1.36 mV | first whole sign-off run |
+| read_energy (<= 300 fJ, tt) | **missed**: 891 fJ (docs/notes/energy.md) | `signoff sim signoff/mostrim.toml energy --corner tt` |
+| logic_reset (0 unknown outputs) | **met**: 0 | logic bench (Icarus) |
+| model, logic bench around it, flow, layouts, planted faults | not built yet | signoff/pending |
+
+CI wall time: the whole sign-off took 58.5 min on this machine's 8 cores (435
+core-minutes); on a 2-core machine it would exceed CI's 120 minutes, which stands open in
+signoff/pending (ci_two_cores). The CI run's own time is printed at its end.
 
 ## Commands
 
