@@ -1,5 +1,9 @@
 # Mostrim
 
+**State:** a first cut on the schematic. The column reads right at typical and at four of
+five corners over mismatch, but its self-trim does not work yet in the whole column (it
+always lands at code 0; see Results). Nothing is drawn yet.
+
 Mostrim is analog and memory IP: the read path of an SRAM column pair in SKY130
 (nfet_01v8 and pfet_01v8; 1.62-1.98 V; -40 to 125 C), whose latch-type sense amplifier
 trims its own input offset at power-up, so that the array can fire sense enable on a 30 mV
@@ -36,7 +40,7 @@ procedure and the read timing.
 |---|---|---|
 | column_function_typical (read_ok = 1, tt) | **met**: 1; cal_cycles 21; S-SB at SAE 17.7 mV | `signoff sim signoff/mostrim.toml column --corner tt --samples 0` |
 | column_function (40 samples, five corners) | met at tt, ff_hot, fs_hot, sf_cold; **missed** at ss_cold (S-SB at SAE about 9 mV) | first whole sign-off run, docs/notes/signoff-run.md |
-| residual offset after trim (spec <= 16 mV; stretch 10) | **met**: worst 8.7 mV (ss_cold), exact 1e-9 bound 8.55 mV; 5.3-6.7 mV elsewhere | same run; `tclsh benches/spec_signoff.tcl` |
+| residual offset after trim (spec <= 16 mV; stretch 10) | met by the cal bench: worst 8.7 mV (ss_cold), exact 1e-9 bound 8.55 mV; 5.3-6.7 mV elsewhere. **But the column's own calibration (the logic in d_cosim) ends at code 0 on every sample looked at**, so these figures describe the cal bench's search only (docs/notes/column-calibration-code0.md; open) | same run; `tclsh benches/spec_signoff.tcl` |
 | raw offset before trim (inside the trim range) | **met**: worst 33.9 mV (ss_cold), 25.9 mV inside the narrowest range | same run |
 | trim range >= 60 mV, step <= 3 mV | met at tt, ff_hot, fs_hot, sf_cold; **missed** at ss_cold (59.8 mV, 3.2 mV) | same run; docs/notes/trim-binary.md |
 | calibration cycles (<= 48) | 21 | column bench |

@@ -56,5 +56,8 @@ cal_done and passes the array's ext_* signals through after it.
 | sense delay, 30 mV, ss_cold | 0.47 ns at -40 C, 0.46 ns at 125 C | <= 1.5 (1.0 stretch) | delay bench |
 | energy per read, tt | 915 fJ | <= 300 | energy bench |
 
+**Open:** the column's own calibration ends at code 0 on every sample looked at
+(docs/notes/column-calibration-code0.md); the trim works in the cal bench's search only.
+
 Offsets before and after trim, per corner, come from the cal bench over 40 samples in CI
 (signoff run); see README for the last recorded run.

@@ -24,3 +24,8 @@ State: **handled** (the named test or run shows it), **partly** (what is missing
 | R2-2 | Column bench only read back the value just written | Writes opposite data to rows 0 and 1 of both columns and reads all four cells; two reads come right after a write of the opposite value on the same bitlines; read_ok needs every read right | column bench (rows column_function_typical, column_function) | fixed |
 | R2-3 | "WL falls with SAE" was ambiguous, and decides the energy | The array's row driver is a kit NOR of the row select and SAE (through a kit buf_1), so WL falls as SAE rises; the overlap is printed and held by an own row; column and energy benches use it with real cells on both columns | column bench wl_overlap_max_ps 199-517 ps over the corners (schematic, nominal die); own row wl_overlap | fixed in the benches; datasheet states it |
 | R2-4 | A code found at one supply is held at another | The drift bench also searches at 1.62 V and bisects at 1.98 V with that code held, and the reverse, printing supply_shift_mv; own row supply_shift | drift bench: largest supply shift 1.88 mV over 40 samples at tt; own row supply_shift (<= 6 mV) met, first whole sign-off run | partly: the model's read-failure estimate and the S-SB budget including it wait for the model |
+
+Open finding of this first cut (not from a review): the column's own calibration ends at code
+0 on every sample looked at, while the cal bench's search finds -5..+7 on the same samples
+(docs/notes/column-calibration-code0.md; signoff/pending column_calibration). DR-4 and DR-10
+stay partly handled until the column's code and the cal bench's agree.
