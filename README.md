@@ -52,7 +52,9 @@ procedure and the read timing.
 
 CI wall time: the whole sign-off took 58.5 min on this machine's 8 cores (435
 core-minutes); on a 2-core machine it would exceed CI's 120 minutes, which stands open in
-signoff/pending (ci_two_cores). The CI run's own time is printed at its end.
+signoff/pending (ci_two_cores). The last whole `.ci/run` in a fresh clone (commit c59e580,
+CI=true, empty HOME) passed with SIGNOFF OPEN in 2,808 s (46.8 min) on 8 cores, its figures
+equal to the run above where both ran the same benches.
 
 ## Commands
 

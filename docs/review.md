@@ -17,7 +17,7 @@ State: **handled** (the named test or run shows it), **partly** (what is missing
 | DR-7 | Each decision sampled at the edge that erases it | Output latch of kit gates (NAND set-reset latch set by Q AND SAE, reset by QB AND SAE), which holds while SAE is low; the column bench prints the margin from each sampling edge to the latch's next change | column bench: latch_margin_ns 0.27-0.56 ns on the nominal die (ties), 5.6-5.7 ns on mismatch samples (tt seeds 3 and 7, by hand) | handled |
 | DR-8 | Pull-down pair used the whole raw-offset budget | MN1/MN2 4/0.5 um, MP1/MP2 2/0.5 um | cal bench, first whole sign-off run: raw sigma 4.3-5.5 mV over the corners, raw spec 33.9 mV at worst | handled |
 | DR-9 | Trim unit 10-60x too strong and loaded the latch | Five binary legs a side over long switches | trim bench; docs/notes/trim-leg-length.md, trim-lsb.md, trim-binary.md: LSB 1.93-2.72 mV (spread 1.41x) | partly: ss_cold range 59.8 mV and step 3.2 mV, and the S/SB load (about 90 fF) not met |
-| DR-10 | Search truncated | Half leg opposite the correction during the magnitude search | tests/test_logic.sh known answers (rounding to +-0.5 LSB on synthetic latches); cal bench, first whole sign-off run: residual spec 5.3-8.7 mV over the corners (stretch 10 mV met) | handled |
+| DR-10 | Search truncated | Half leg opposite the correction during the magnitude search | tests/test_logic.sh known answers (rounding to +-0.5 LSB on synthetic latches); cal bench, first whole sign-off run: residual spec 5.3-8.7 mV over the corners (stretch 10 mV met) | partly: the column's own calibration ends at code 0 (see the open finding below) |
 | DR-11 | Latch saw a few mV when the bitline reached 30 mV | Mux and pass PMOS 24/0.15 um in four fingers | column bench ssb_min_mv: 17.4 (tt), 9.0 (ss_cold), 18.8 (ff_hot), 20.4 (fs_hot), 16.2 (sf_cold) mV, schematic, nominal die; docs/notes/read-transfer.md | partly: 18 mV budget missed at tt, ss_cold, sf_cold |
 | DR-12 | CI's compute was over budget | Column bench's launch search on a cheap timing deck; faults aimed at short benches (not built yet) | first whole sign-off: 58.5 min on 8 cores, 435 core-minutes (README) | partly: over CI's 120 min on 2 cores (signoff/pending ci_two_cores) |
 | R2-1 | In calibration SAE rose on the edge that changes the code | SAE high in the second half of the decision cycle (sae = sae_en & ~clk); the code changes at the rising edge and settles 5 ns; the SR output latch holds the decision across the sampling edge | tests/test_logic.sh (a planted first-half SAE fails it); column bench latch_margin_ns | fixed |

@@ -18,3 +18,6 @@ plan's 100 core-minutes and CI's bound of 120 min on 2 cores: open in signoff/pe
 (ci_two_cores). KLU (`.options klu`) saved about 20 % of a column or decision transient
 with identical figures and is on; Gear integration and a looser reltol were tried and not
 taken (slower, or the split moved by up to 2 mV).
+
+The whole `.ci/run` in a fresh clone (commit c59e580) took 2,808 s on 8 cores, installs,
+build, tests and sign-off together; verdict SIGNOFF OPEN, exit 0.
