@@ -1,14 +1,17 @@
 #!/usr/bin/env tclsh
 # Column bench: the whole column on transistors with mostrim_cal (Icarus, in ngspice's
 # d_cosim) acting. Reset, calibrate with hostile ext_sel_b/ext_we/ext_pch_b/ext_sae, then
-# write opposite data to two rows of both columns and read all four cells, each read of the
-# opposite value right after a write on the same bitlines.
+# write opposite data to two rows of both columns and read all four cells; two of the reads
+# come right after a write of the opposite value on the same bitlines.
 #
 # Sense enable is referred to the bitline split (design review DR-1): SAE must cross VDD/2 at
 # the sense amplifier's own pin when the selected bitline split first reaches 30 mV. Icarus
-# can't be restarted inside one ngspice run, so the bench runs the same netlist under the same
-# seed again: the first run measures t(30 mV) and the SAE path's delay for each read, the next
-# run launches SAE so that it lands there. WL falls as SAE rises (their overlap is printed).
+# can't be restarted inside one ngspice run, so the launch is found over several runs under
+# the same seed: cheap timing runs (the same transistors and operations, the logic's
+# pass-through replaced by the same bridges and a digital buffer of its delay) move each
+# read's launch by the time SAE landed after t(30 mV); then full runs with the logic, at
+# most three, each correcting the launch by its own error. The split is checked in the full
+# run. WL falls as SAE rises (their overlap is printed).
 # A read whose split at SAE lies outside 29..31 mV after the launch search is a failed
 # read (read_ok = 0, split_ok = 0).
 #

@@ -52,9 +52,9 @@ cal_done and passes the array's ext_* signals through after it.
 |---|---|---|---|
 | whole column, nominal die, read_ok | 1 at tt, ss_cold, ff_hot, fs_hot, sf_cold | 1 | column bench, `--samples 0` at each corner |
 | calibration cycles | 21 | <= 48 | column bench |
-| S-SB when the bitline split first reaches 30 mV | 17.4 tt, 9.0 ss_cold, 18.8 ff_hot, 20.4 fs_hot, 16.2 sf_cold mV | budget >= 18 | column bench |
-| sense delay, 30 mV, ss_cold | 0.47 ns at -40 C, 0.46 ns at 125 C | <= 1.5 (1.0 stretch) | delay bench |
-| energy per read, tt | 915 fJ | <= 300 | energy bench |
+| S-SB when the bitline split first reaches 30 mV | 17.4 tt, 9.0 ss_cold, 18.8 ff_hot, 20.4 fs_hot, 16.2 sf_cold mV (before the trim's local drivers; 17.7 at tt after) | budget >= 18 | column bench |
+| sense delay, 30 mV, ss_cold | 0.460 ns at -40 C, 0.449 ns at 125 C | <= 1.5 (1.0 stretch) | delay bench |
+| energy per read, tt | 891 fJ | <= 300 | energy bench |
 
 **Open:** the column's own calibration ends at code 0 on every sample looked at
 (docs/notes/column-calibration-code0.md); the trim works in the cal bench's search only.

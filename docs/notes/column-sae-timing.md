@@ -18,6 +18,6 @@ counts; the word-line cut-off goes through a kit buf_1, which sets the largest o
 WL and SAE (printed as `wl_overlap_max_ps`). (3) ext_sae, a logic input, has a 2 ps edge;
 the edge at the column's SAE pin is still the kit buf_4's. The launch search runs on a
 timing deck without the logic (the same transistors, the logic's pass-through replaced by
-the same bridges and a 10 ps digital buffer), 3-6 s a run, and one full run with the logic
-then checks the split; the bench took 72 s a run before and about 30 s after (tt, this
+the same bridges and a 10 ps digital buffer), 3-6 s a run, and full runs with the logic (at most three, each moving the launch by its own error)
+check the split; the bench took 72 s a run before and about 30 s after at tt (this
 machine, other work running).

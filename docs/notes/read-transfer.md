@@ -26,6 +26,9 @@ the nominal die. S-SB at SAE, from `signoff sim signoff/mostrim.toml column --co
 |---|---|---|---|---|---|
 | ssb_min_mv | 17.4 | 9.0 | 18.8 | 20.4 | 16.2 |
 
+(These runs predate the trim's local leg drivers, docs/notes/trim-binary.md; after them the
+same bench gave 17.7 mV at tt.)
+
 **Still open.** The 18 mV budget is missed at tt, ss_cold and sf_cold, and the wide pass
 gates load SAE and S/SB, which costs energy (energy.md). The lag is set by the cell current
 and R; a lower-R path that does not load S/SB (or a larger share of the split reaching S by
