@@ -7,9 +7,9 @@ SHELL := /bin/bash
 B ?= column
 C ?= tt
 
-.PHONY: all netlists column rtl test signoff bench clean
+.PHONY: all netlists column rtl kitcells test signoff bench cross clean
 
-all: netlists column rtl
+all: netlists column rtl kitcells
 
 netlists:
 	$(MAKE) -f cells/Makefile.netlist netlists
@@ -18,6 +18,12 @@ netlists:
 column: cells/mostrim_column.spice
 cells/mostrim_column.spice: cells/gen_column.tcl
 	tclsh cells/gen_column.tcl > $@.tmp && mv $@.tmp $@
+
+# Kit gates of the benches' own decks, as Magic extracts the kit's layout (junction areas
+# and wiring); signoff extract writes build/extracted/CELL.spice.
+KITCELLS := buf_1 buf_2 buf_4 nor2_4 nand2_1 nand3_1 inv_1 or2_1 dlygate4sd3_1
+kitcells:
+	signoff extract signoff/mostrim.toml $(KITCELLS:%=sky130_fd_sc_hd__%)
 
 rtl: build/rtl/mostrim_cal.vvp
 build/rtl/mostrim_cal.vvp: rtl/mostrim_cal.sv rtl/mostrim_decode.mem
@@ -30,6 +36,13 @@ test: all
 signoff: all
 	@set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done
+
+# Outside CI: the cal and column benches at 5 processes x 2 supplies x 2 temperatures,
+# on the nominal die (SEED=0) or one mismatch sample; results in build/cross/seed_SEED.
+SEED ?= 0
+JOBS ?= 4
+cross: all
+	tclsh benches/cross.tcl $(SEED) $(JOBS)
 
 bench: all
 	signoff sim signoff/mostrim.toml $(B) --corner $(C)

@@ -1,61 +1,47 @@
 #!/usr/bin/env tclsh
-# Column bench: the whole column on transistors with mostrim_cal (Icarus, in ngspice's
-# d_cosim) acting. Reset, calibrate with hostile ext_sel_b/ext_we/ext_pch_b/ext_sae, then
-# write opposite data to two rows of both columns and read all four cells; two of the reads
-# come right after a write of the opposite value on the same bitlines.
-#
-# Sense enable is referred to the bitline split (design review DR-1): SAE must cross VDD/2 at
-# the sense amplifier's own pin when the selected bitline split first reaches 30 mV. Icarus
-# can't be restarted inside one ngspice run, so the launch is found over several runs under
-# the same seed: cheap timing runs (the same transistors and operations, the logic's
-# pass-through replaced by the same bridges and a digital buffer of its delay) move each
-# read's launch by the time SAE landed after t(30 mV); then full runs with the logic, at
-# most three, each correcting the launch by its own error. The split is checked in the full
-# run. WL falls as SAE rises (their overlap is printed).
-# A read whose split at SAE lies outside 29..31 mV after the launch search is a failed
-# read (read_ok = 0, split_ok = 0).
-#
-# Prints: read_ok (1 when calibration finished, every split at SAE lay within 29..31 mV
-# and all four reads are right), split_ok, cal_cycles,
-# code, sign, mag, split_min_mv/split_max_mv (selected bitline split as SAE crosses),
-# ssb_min_mv (smallest |S-SB| at that moment), wl_overlap_max_ps, latch_margin_ns (the
-# least time from a calibration sampling edge to the output latch's next change).
-#
-# Run by signoff as a command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD)
-# or by hand with those set. Exits non-zero when a simulation or a measurement fails.
+# ---------------------------------------------------------------------------
+# column.tcl  whole column with its calibration logic, on transistors
+# ---------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here lib ngspice.tcl]
 source [file join $here lib kitcells.tcl]
-source [file join $here lib sar.tcl]
+source [file join $here lib decide.tcl]
 
 foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
     if {![info exists ::env($v)]} { puts stderr "column: $v is not set"; exit 2 }
 }
-set dir $::env(SIGNOFF_DIR)
-set vdd $::env(SIGNOFF_VDD)
+set dir    $::env(SIGNOFF_DIR)
+set vdd    $::env(SIGNOFF_VDD)
 set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "?"}]
 
-# ---- the calibration logic, compiled for d_cosim (ivlng) with the decode table's full path
+# ---- calibration logic for d_cosim
 set vvp [file join $dir mostrim_cal.vvp]
 exec iverilog -g2012 -o $vvp -P mostrim_cal.DECODE_MEM="[file join $root rtl mostrim_decode.mem]" \
     [file join $root rtl mostrim_cal.sv]
 
 # ---- timing (ns)
-set tclk 10.0          ;# 100 MHz; rising edges at 5, 15, 25 ...
-set trst 12.0          ;# rst_n released
-set t0 230.0           ;# first array operation; calibration (done at 216 ns) must end by then
-set t0c 10.0           ;# first array operation of the timing runs (no calibration)
-set edge 0.05          ;# edges of the bench's sources (ns)
+set tclk   10.0   ;# rising edges at 1, 11, 21 ...
+set trst    2.0   ;# rst_n released after the first edge; cal_done rises at 211
+set t0    215.0   ;# first operation of the full run
+set t0c     2.0   ;# first operation of the timing run
+set late    3.2   ;# SAE launch of the first timing run, after t(30 mV) at every corner
+set edge    0.05  ;# edges of the bench's sources
+set tmax    0.2   ;# largest time step
+
 # operations: {w row col data} or {r row col expected}
 set ops {
     {w 0 0 1} {w 1 0 0} {r 0 0 1}
     {w 0 1 0} {w 1 1 1} {r 0 1 0}
     {r 1 0 0} {r 1 1 1}
 }
+set code_bits {tl4 tl3 tl2 tl1 tl0 tr4 tr3 tr2 tr1 tr0 hl hr}
+set shown     {sign mag4 mag3 mag2 mag1 mag0 cal_done}
+set kit {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__nor2_4
+    sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__or2_1
+    sky130_fd_sc_hd__dlygate4sd3_1}
 
-# A digital waveform as PWL points: transitions {time level} with the bench's edge.
 proc pwl {init changes {e {}}} {
     global vdd edge
     if {$e eq ""} { set e $edge }
@@ -69,22 +55,27 @@ proc pwl {init changes {e {}}} {
     return "pwl([join $pts { }])"
 }
 
-# ---- the deck for a given set of SAE launch times and WL fall times (one per read)
-# mode full: the logic in d_cosim calibrates first, then the array operations from t0.
-# mode timing: the same transistors with no logic, the operations from t0c, the logic's
-# outputs held at their values after calibration (code 0) and SAE through bridges and a
-# digital buffer of the d_cosim's own delay. It finds each read's SAE launch cheaply; the
-# full run then checks the split at SAE itself.
-proc deck {mode rel {code 0}} {
-    global vdd t0 t0c tclk trst ops vvp root edge
+# The first timing run holds only each read and the operation before it; a write it
+# leaves out is in the cells' initial state instead.
+proc reads_only {} {
+    global ops
+    set keep {}
+    for {set i 0} {$i < [llength $ops]} {incr i} {
+        if {[lindex $ops $i 0] eq "r" || [lindex $ops [expr {$i + 1}] 0] eq "r"} { lappend keep $i }
+    }
+    return $keep
+}
+
+# ---- deck
+# full: the logic in d_cosim calibrates, then the operations from t0.
+# timing: no logic; its pass-through is the same bridges and a digital buffer of the
+# d_cosim's delay, and the code is held. HOLD lists the operations simulated.
+proc deck {mode rel code hold} {
+    global vdd t0 t0c tclk trst ops vvp root edge tmax code_bits shown kit
     set base [expr {$mode eq "full" ? $t0 : $t0c}]
-    # the timing runs hold the same operations (the writes leave the bitlines' history)
-    set run $ops
-    set tstop [expr {$base + $tclk * [llength $run] + 1.0}]
-    set ch(pch) {}; set ch(sel0) {}; set ch(sel1) {}; set ch(we0) {}; set ch(we1) {}
-    set ch(sae) {}; set ch(d) {}; set ch(wl0) {}; set ch(wl1) {}
+    foreach n {pch sel0 sel1 we0 we1 sae d wl0 wl1} { set ch($n) {} }
     if {$mode eq "full"} {
-        # hostile array inputs during calibration: the logic must own the column until cal_done
+        # hostile array inputs during calibration
         lappend ch(sel0) 20 0 60 1 100 0 140 1
         lappend ch(sel1) 20 0 80 0 120 1
         lappend ch(we0) 30 1 150 0
@@ -92,187 +83,245 @@ proc deck {mode rel {code 0}} {
         lappend ch(pch) 35 1 130 0 160 1 185 0
         lappend ch(sae) 50 1 55 0 105 1 108 0 172 1 180 0
     }
+
+    # operations
     set k 0
+    set tstop 0
     set meas {}
-    foreach op $run {
-        lassign $op kind row col val
-        set T [expr {$base + $tclk * [lsearch -exact $run $op]}]
+    set saves {v(sae_a) v(wl_a0) v(wl_a1) v(xcol.bl0) v(xcol.blb0) v(xcol.bl1) v(xcol.blb1)}
+    set p 0
+    foreach i $hold {
+        lassign [lindex $ops $i] kind row col val
+        set T [expr {$base + $tclk * $p}]
+        incr p
         if {$kind eq "w"} {
             lappend ch(d) [expr {$T + 0.2}] $val
             lappend ch(pch) [expr {$T + 0.5}] 1 [expr {$T + 6.5}] 0
             lappend ch(we$col) [expr {$T + 1.0}] 1 [expr {$T + 5.0}] 0
             lappend ch(wl$row) [expr {$T + 1.5}] 1 [expr {$T + 4.5}] 0
-        } else {
-            set tl [expr {$T + [lindex $rel $k]}]
-            lappend ch(sel$col) [expr {$T + 0.2}] 0 [expr {$T + 6.0}] 1
-            lappend ch(pch) [expr {$T + 1.0}] 1 [expr {$T + 6.5}] 0
-            # the row select ends while SAE is still high; SAE itself cuts the word line off
-            lappend ch(wl$row) [expr {$T + 1.2}] 1 [expr {$tl + 2.0}] 0
-            lappend ch(sae) $tl 1 [expr {$tl + 3.0}] 0
-            set tw [expr {$T + 1.2}]
-            lappend meas "let vd$k = [expr {$val ? "v(xcol.bl$col)-v(xcol.blb$col)" : "v(xcol.blb$col)-v(xcol.bl$col)"}]" \
-                "meas tran t30_$k when vd$k=0.03 rise=1 td=${tw}n" \
-                "meas tran tsae_$k when v(sae_a)=[expr {$vdd / 2}] rise=1 td=${tw}n" \
-                "meas tran twl_$k when v(wl_a$row)=[expr {$vdd / 2}] fall=1 td=${tw}n" \
-                "meas tran split_$k find vd$k when v(sae_a)=[expr {$vdd / 2}] rise=1 td=${tw}n" \
-                "let vs$k = [expr {$val ? "v(xcol.s)-v(xcol.sb)" : "v(xcol.sb)-v(xcol.s)"}]" \
-                "meas tran ssb_$k find vs$k when v(sae_a)=[expr {$vdd / 2}] rise=1 td=${tw}n" \
-                "meas tran q_$k find v(sa_qb) at=[expr {$T + 9.5}]n"
-            incr k
+            set tstop [expr {max($tstop, $T + 7.0)}]
+            continue
         }
+        set tl [expr {$T + [lindex $rel $k]}]
+        set tw [expr {$T + 1.2}]
+        set sae "v(sae_a)=[expr {$vdd / 2}] rise=1 td=${tw}n"
+        lappend ch(sel$col) [expr {$T + 0.2}] 0 [expr {$T + 6.0}] 1
+        lappend ch(pch) [expr {$T + 1.0}] 1 [expr {$T + 6.5}] 0
+        # the row select ends while SAE is still high; SAE itself cuts the word line off
+        lappend ch(wl$row) $tw 1 [expr {$tl + 2.0}] 0
+        lappend ch(sae) $tl 1 [expr {$tl + 3.0}] 0
+        set bl [expr {$val ? "v(xcol.bl$col)-v(xcol.blb$col)" : "v(xcol.blb$col)-v(xcol.bl$col)"}]
+        lappend meas "let vd$k = $bl" \
+            "meas tran t30_$k when vd$k=0.03 rise=1 td=${tw}n" \
+            "meas tran tsae_$k when $sae" \
+            "meas tran split_$k find vd$k when $sae"
+        if {$mode eq "full"} {
+            set s [expr {$val ? "v(xcol.xsense.s)-v(xcol.xsense.sb)" : "v(xcol.xsense.sb)-v(xcol.xsense.s)"}]
+            lappend meas "let vs$k = $s" \
+                "meas tran twl_$k when v(wl_a$row)=[expr {$vdd / 2}] fall=1 td=${tw}n" \
+                "meas tran ssb_$k find vs$k when $sae" \
+                "meas tran q_$k find v(sa_qb) at=[expr {$tl + 3.0}]n" \
+                "meas tran qn_$k find v(sa_q) at=[expr {$tl + 3.0}]n"
+        }
+        set tstop [expr {max($tstop, $tl + 3.5)}]
+        incr k
     }
+
     set text "* Mostrim column bench (generated by benches/column.tcl)\n"
     append text ".include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
     append text ".include [file join $root cells mostrim_column.spice]\n"
-    append text ".include [::mostrim::kitcells::write {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__buf_1} [file join [file dirname $vvp] kitcells.spice]]\n"
-    append text "VDD vdd 0 [expr {$vdd}]\n"
+    append text ".include [::mostrim::kitcells::write $kit [file join [file dirname $vvp] kitcells.spice]]\n"
+
+    # column first, so that one seed draws the same sense core as the offset benches;
+    # rows 2..15 held low by the array's row decoder
+    set wl {wl_a0 wl_a1}
+    for {set r 2} {$r < 16} {incr r} { lappend wl 0 }
+    append text "Xcol [join $wl] pch_b_a sel0_b_a sel1_b_a we0_a we1_a d_a sae_a\
+ [join [lmap n $code_bits {set n ${n}_a}]] sa_q sa_qb vdd 0 mostrim_column\n"
+    append text "VDD vdd 0 $vdd\n"
     if {$mode eq "full"} {
-        # clock and reset into the logic, with real edges
-        append text "Vclk clk 0 pulse(0 $vdd 5n 50p 50p 4.95n 10n)\n"
+        append text "Vclk clk 0 pulse(0 $vdd 1n 50p 50p 4.95n 10n)\n"
         append text "Vrst rst_n 0 [pwl 0 [list $trst 1]]\n"
     }
-    # ext_sae is a logic input with a sharp edge, so that its bridge fires within a
-    # picosecond of the launch; the edge at the column's SAE pin is the kit buffer's
-    append text "Vesae ext_sae 0 [pwl 0 $ch(sae) 0.002]\n"
-    append text "Vepch ext_pch_b 0 [pwl 0 $ch(pch)]\n"
+
+    # ext_sae has a sharp edge, so that its bridge fires within a picosecond of the
+    # launch; the edge at the column's SAE pin is the kit buffer's
+    append text "Vesae  ext_sae    0 [pwl 0 $ch(sae) 0.002]\n"
+    append text "Vepch  ext_pch_b  0 [pwl 0 $ch(pch)]\n"
     append text "Vesel0 ext_sel0_b 0 [pwl 1 $ch(sel0)]\n"
     append text "Vesel1 ext_sel1_b 0 [pwl 1 $ch(sel1)]\n"
-    append text "Vewe0 ext_we0 0 [pwl 0 $ch(we0)]\n"
-    append text "Vewe1 ext_we1 0 [pwl 0 $ch(we1)]\n"
-    append text "Vd d_s 0 [pwl 0 $ch(d)]\n"
-    append text "Vwl0 wlb_s0 0 [pwl 1 [concat {*}[lmap {t l} $ch(wl0) {list $t [expr {1 - $l}]}]]]\n"
-    append text "Vwl1 wlb_s1 0 [pwl 1 [concat {*}[lmap {t l} $ch(wl1) {list $t [expr {1 - $l}]}]]]\n"
-    # The array's row drivers: a kit NOR of the row's select (active low) and SAE at the
-    # sense amplifier's pin, so a word line falls as SAE rises (the array's self-timed
-    # word-line cut-off); their overlap is printed. A word line also carries the rest of
-    # its row: 62 more columns of two pass-gate gates (0.42 x 0.15 um, about 0.5 fF each)
-    # and about 120 um of wire, 100 fF in all, so its edges are the array's.
-    # The cut-off comes through a kit buffer, which sets the largest overlap of WL and SAE.
+    append text "Vewe0  ext_we0    0 [pwl 0 $ch(we0)]\n"
+    append text "Vewe1  ext_we1    0 [pwl 0 $ch(we1)]\n"
+    append text "Vd     d_s        0 [pwl 0 $ch(d)]\n"
+    append text "Vwl0   wlb_s0     0 [pwl 1 [concat {*}[lmap {t l} $ch(wl0) {list $t [expr {1 - $l}]}]]]\n"
+    append text "Vwl1   wlb_s1     0 [pwl 1 [concat {*}[lmap {t l} $ch(wl1) {list $t [expr {1 - $l}]}]]]\n"
+
+    # Row drivers: a kit NOR of the row select and SAE at the sense amplifier's pin, the
+    # array's self-timed cut-off, through a kit buffer that sets the largest overlap of
+    # WL and SAE. Each word line carries 62 more columns of pass gates and its wire.
     append text "Xwlcut sae_a 0 0 vdd vdd sae_wl sky130_fd_sc_hd__buf_1\n"
     foreach r {0 1} {
         append text "Xrow$r wlb_s$r sae_wl 0 0 vdd vdd wl_a$r sky130_fd_sc_hd__nor2_4\nCrow$r wl_a$r 0 100f\n"
     }
-    # the data input through a kit buffer
     append text "Xbd_a d_s 0 0 vdd vdd d_a sky130_fd_sc_hd__buf_4\n"
-    # the logic in d_cosim, through bridges with set delays
+
+    # logic
     append text ".model adcb adc_bridge in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=1e-12 fall_delay=1e-12\n"
     append text ".model dacb dac_bridge out_low=0 out_high=$vdd out_undef=[expr {$vdd / 2}] t_rise=5e-11 t_fall=5e-11\n"
-    set ins {clk rst_n sa_q sa_qb ext_sae ext_pch_b ext_sel1_b ext_sel0_b ext_we1 ext_we0}
-    set outs {sae pch_b sel1_b sel0_b we1 we0 tl4 tl3 tl2 tl1 tl0 tr4 tr3 tr2 tr1 tr0 hl hr sign mag4 mag3 mag2 mag1 mag0 cal_done}
+    set ins  {clk rst_n sa_q sa_qb ext_sae ext_pch_b ext_sel1_b ext_sel0_b ext_we1 ext_we0}
+    set outs [concat {sae pch_b sel1_b sel0_b we1 we0} $code_bits $shown]
     if {$mode eq "full"} {
         append text ".model cal d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=1e-11\n"
-        append text "abi \[[join $ins]\] \[[join [lmap n $ins {set n ${n}_d}]]\] adcb\n"
+        append text "abi  \[[join $ins]\] \[[join [lmap n $ins {set n ${n}_d}]]\] adcb\n"
         append text "acal \[[join [lmap n $ins {set n ${n}_d}]]\] \[[join [lmap n $outs {set n ${n}_d}]]\] cal\n"
-        append text "abo \[[join [lmap n $outs {set n ${n}_d}]]\] \[[join [lmap n $outs {set n ${n}_r}]]\] dacb\n"
+        append text "abo  \[[join [lmap n $outs {set n ${n}_d}]]\] \[[join [lmap n $outs {set n ${n}_r}]]\] dacb\n"
     } else {
         append text ".model dbuf d_buffer rise_delay=1e-11 fall_delay=1e-11\n"
-        # the signals that the logic passes after cal_done, through the same bridges
         foreach {n e} {sae ext_sae pch_b ext_pch_b sel1_b ext_sel1_b sel0_b ext_sel0_b we1 ext_we1 we0 ext_we0} {
             append text "abi$n \[$e\] \[${e}_d\] adcb\nabuf$n ${e}_d ${n}_d dbuf\nabo$n \[${n}_d\] \[${n}_r\] dacb\n"
         }
-        # the trim code: the one the full run found, once there has been one
         set legs [::mostrim::sar::code_to_legs $code]
-        foreach n [lrange $outs 6 end] {
-            set v 0
-            if {[regexp {^(t[lr])(\d)$} $n -> side b]} { set v [expr {([dict get $legs $side] >> $b) & 1}] }
-            if {$n in {hl hr}} { set v [dict get $legs $n] }
+        foreach n $code_bits {
+            if {[regexp {^(t[lr])(\d)$} $n -> side b]} {
+                set v [expr {([dict get $legs $side] >> $b) & 1}]
+            } else {
+                set v [dict get $legs $n]
+            }
             append text "Vx$n ${n}_r 0 [expr {$v * $vdd}]\n"
         }
     }
-    # kit buffers from the logic to the column (real drive), and to the observed outputs
-    foreach n $outs {
+
+    # kit buffers to the column's control inputs
+    foreach n {sae pch_b sel1_b sel0_b we1 we0} {
         set cell [expr {$n in {sae pch_b} ? "sky130_fd_sc_hd__buf_4" : "sky130_fd_sc_hd__buf_2"}]
         append text "Xb$n ${n}_r 0 0 vdd vdd ${n}_a $cell\n"
     }
-    # the column; rows 2..15 held low by the array's row decoder
-    set wl {wl_a0 wl_a1}
-    for {set r 2} {$r < 16} {incr r} { lappend wl 0 }
-    append text "Xcol [join $wl] pch_b_a sel0_b_a sel1_b_a we0_a we1_a d_a sae_a tl4_a tl3_a tl2_a tl1_a tl0_a\
- tr4_a tr3_a tr2_a tr1_a tr0_a hl_a hr_a sa_q sa_qb vdd 0 mostrim_column\n"
+    # code through a logic output's impedance, as in the offset benches
+    foreach n $code_bits { append text "R$n ${n}_r ${n}_a 1k\n" }
     # the logic's input pins load the output latch like a flop's D pin would
     append text "Cq sa_q 0 2f\nCqb sa_qb 0 2f\n"
-    # bit cells start from a known state (rows 0 and 1 hold the opposite of what is written)
+
+    # bit cells start from a known state, rows 0 and 1 the opposite of what is written
     set ic {}
     for {set c 0} {$c < 2} {incr c} {
+        for {set r 0} {$r < 16} {incr r} { set q($c,$r) [expr {($r + $c) % 2}] }
+    }
+    for {set i 0} {$i < [llength $ops]} {incr i} {
+        lassign [lindex $ops $i] kind row col val
+        if {$kind eq "w" && $i ni $hold} { set q($col,$row) $val }
+    }
+    for {set c 0} {$c < 2} {incr c} {
         for {set r 0} {$r < 16} {incr r} {
-            set q [expr {($r + $c) % 2}]
-            lappend ic "v(xcol.xc${c}r$r.q)=[expr {$q * $vdd}]" "v(xcol.xc${c}r$r.qb)=[expr {(1 - $q) * $vdd}]"
+            lappend ic "v(xcol.xc${c}r$r.q)=[expr {$q($c,$r) * $vdd}]" "v(xcol.xc${c}r$r.qb)=[expr {(1 - $q($c,$r)) * $vdd}]"
         }
     }
     lappend ic "v(sa_q)=0" "v(sa_qb)=$vdd"
     append text ".ic [join $ic]\n"
-    append text ".options klu\n.control\nset num_threads=1\ntran 20p ${tstop}n 0 200p\n"
+
+    if {$mode eq "full"} {
+        lappend saves v(xcol.xsense.s) v(xcol.xsense.sb) v(sa_q) v(sa_qb) v(clk) v(rst_n) \
+            {*}[lmap n $shown {set n v(${n}_r)}]
+    }
+    append text ".save [join $saves]\n"
+    append text ".options klu\n.control\nset num_threads=1\ntran 20p ${tstop}n 0 ${tmax}n\n"
     append text [join $meas \n]\n
     if {$mode eq "full"} {
-        append text "meas tran tdone when v(cal_done_a)=[expr {$vdd / 2}] rise=1\n"
-        foreach b {sign mag4 mag3 mag2 mag1 mag0} {
-            append text "meas tran b_$b find v(${b}_a) at=[expr {$t0 - 5}]n\n"
+        append text "meas tran tdone when v(cal_done_r)=[expr {$vdd / 2}] rise=1\n"
+        foreach b [lrange $shown 0 end-1] {
+            append text "meas tran b_$b find v(${b}_r) at=[expr {$t0 - 2}]n\n"
         }
-        append text "wrdata [file join [file dirname $vvp] wave.txt] v(clk) v(rst_n) v(cal_done_a) v(sa_q) v(sa_qb) v(sae_a)\n"
+        append text "wrdata [file join [file dirname $vvp] wave.txt] v(clk) v(rst_n) v(cal_done_r) v(sa_q) v(sa_qb) v(sae_a)\n"
     }
     append text ".endc\n.end\n"
     return $text
 }
 
-proc simulate {name mode rel {code 0}} {
-    global dir
+# One run; exits when it failed or a figure is missing.
+proc simulate {name mode rel code hold names} {
+    global dir corner
     set deckfile [file join $dir $name.cir]
-    set f [open $deckfile w]; puts -nonewline $f [deck $mode $rel $code]; close $f
-    if {[catch {exec ngspice -b $deckfile 2>@1} out]} {
-        # ngspice returns non-zero on errors; the text says why, and figures rejects it
-    }
+    set f [open $deckfile w]; puts -nonewline $f [deck $mode $rel $code $hold]; close $f
+    # ngspice returns non-zero on errors; the text says why, and figures rejects it
+    catch {exec ngspice -b $deckfile 2>@1} out
     append out \n
     set f [open [file join $dir $name.log] w]; puts $f $out; close $f
-    return $out
-}
-
-# One pass: run, read the figures, and move each read's launch (relative to its cycle) by
-# the time SAE landed after t(30 mV). Returns {all-splits-within-lo..hi new-launches}.
-proc pass {name mode rel names lo hi {code 0}} {
-    global fig nreads corner dir
-    set out [simulate $name $mode $rel $code]
-    if {[catch {set fig [::mostrim::ngspice::figures $out $names]} err]} {
-        puts stderr "column: run $name at $corner failed: $err (see [file join $dir $name.log])"
+    if {[catch {::mostrim::ngspice::figures $out $names} fig]} {
+        puts stderr "column: run $name at $corner failed: $fig (see [file join $dir $name.log])"
         exit 1
     }
-    set ok 1
-    set new {}
-    for {set k 0} {$k < $nreads} {incr k} {
-        set split [expr {1000 * [dict get $fig split_$k]}]
-        if {$split < $lo || $split > $hi} { set ok 0 }
-        set err [expr {([dict get $fig tsae_$k] - [dict get $fig t30_$k]) * 1e9}]
-        lappend new [expr {[lindex $rel $k] - $err}]
-    }
-    return [list $ok $new]
+    return $fig
+}
+
+# deck only: the timing deck is written to MOSTRIM_COLUMN_DECK and nothing is simulated
+if {[info exists ::env(MOSTRIM_COLUMN_DECK)]} {
+    set f [open $::env(MOSTRIM_COLUMN_DECK) w]
+    puts -nonewline $f [deck timing [lrepeat 4 $late] 0 [reads_only]]
+    close $f
+    exit 0
 }
 
 set nreads 0
-foreach op $ops { if {[lindex $op 0] eq "r"} { incr nreads } }
-set names {}
-for {set k 0} {$k < $nreads} {incr k} { lappend names t30_$k tsae_$k twl_$k split_$k ssb_$k q_$k }
-
-# ---- timing runs: SAE first late enough to see t(30 mV), then moved onto it
-set rel [lrepeat $nreads 2.2]
-set ok 0
-for {set n 1} {$n <= 5 && !$ok} {incr n} {
-    lassign [pass timing$n timing $rel $names 29.5 30.5] ok next
-    if {$n == 1} { set ok 0 }
-    if {!$ok} { set rel $next }
+set every {}
+foreach op $ops {
+    if {[lindex $op 0] eq "r"} { incr nreads }
+    lappend every [llength $every]
 }
-# ---- full runs: calibration by the logic, then the same launches; the split is checked
-# here. The full run's own history (calibration, the trim code) can move t(30 mV) by a
-# picosecond or two from the timing runs'; a miss moves the launch by the full run's own
-# error, at most twice.
-lappend names tdone b_sign b_mag4 b_mag3 b_mag2 b_mag1 b_mag0
-set runs [expr {$n - 1}]
-for {set pass 1} {$pass <= 3} {incr pass} {
-    lassign [pass run$pass full $rel $names 29.0 31.0] ok next
+
+# ---- the cal bench's search on the same sample
+# Its deck places the sense core first, as this one places the column: one seed draws
+# the same devices. At reltol 1e-4 it found the same code as the cal bench's 1e-5 at
+# every corner on the nominal die and samples 1..3, in half the time. The timing runs
+# hold its code.
+if {[catch {
+    set s [::mostrim::decide::open [file join $dir cal] -reltol 1e-4]
+    set cal_code [dict get [::mostrim::decide::sar $s] code]
+    ::mostrim::decide::close $s
+} err]} {
+    puts stderr "column: the cal bench's search failed at $corner: $err"
+    exit 1
+}
+
+# ---- launch
+# The first timing run fires SAE late and gives t(30 mV) and the SAE path's delay.
+# Each further run holds every operation, since a write two cycles back still moves
+# t(30 mV) by a few picoseconds, and moves each read's launch by the time SAE landed
+# after t(30 mV), until every split at SAE lies within 28.5..31.5 mV. The full run
+# takes the launch moved once more, which cuts the error to about 40 % or less.
+set names {}
+for {set k 0} {$k < $nreads} {incr k} { lappend names t30_$k tsae_$k split_$k }
+set rel [lrepeat $nreads $late]
+set runs 0
+for {set n 1} {$n <= 5} {incr n} {
+    set fig [simulate timing$n timing $rel $cal_code [expr {$n == 1 ? [reads_only] : $every}] $names]
     incr runs
+    set ok [expr {$n > 1}]
+    set next {}
+    for {set k 0} {$k < $nreads} {incr k} {
+        set split [expr {1000 * [dict get $fig split_$k]}]
+        if {$split < 28.5 || $split > 31.5} { set ok 0 }
+        lappend next [expr {[lindex $rel $k] - ([dict get $fig tsae_$k] - [dict get $fig t30_$k]) * 1e9}]
+    }
+    set rel $next
+    if {$ok} break
+}
+
+# ---- full runs
+# A miss moves each launch by the full run's own error, at most twice.
+for {set k 0} {$k < $nreads} {incr k} { lappend names twl_$k ssb_$k q_$k qn_$k }
+lappend names tdone b_sign b_mag4 b_mag3 b_mag2 b_mag1 b_mag0
+for {set pass 1} {$pass <= 3} {incr pass} {
+    set fig [simulate run$pass full $rel $cal_code $every $names]
+    incr runs
+    set ok 1
+    set next {}
+    for {set k 0} {$k < $nreads} {incr k} {
+        set split [expr {1000 * [dict get $fig split_$k]}]
+        if {$split < 29.0 || $split > 31.0} { set ok 0 }
+        lappend next [expr {[lindex $rel $k] - ([dict get $fig tsae_$k] - [dict get $fig t30_$k]) * 1e9}]
+    }
     if {$ok} break
     set rel $next
 }
-# A read whose split at SAE still misses 29..31 mV is not a read at the specified point:
-# the run says so (split_ok = 0) and counts as a failed read (read_ok = 0).
 set split_ok $ok
 if {!$ok} {
     puts stderr "column: at $corner the split at SAE missed 29..31 mV after $runs runs"
@@ -285,12 +334,15 @@ set smin 1e9; set smax -1e9; set ssbmin 1e9; set ovmax -1e9
 set k 0
 foreach op $ops {
     if {[lindex $op 0] ne "r"} continue
-    set got [expr {[dict get $fig q_$k] > $vdd / 2 ? 1 : 0}]
-    if {$got != [lindex $op 3]} { set reads_ok 0 }
+    # data out as SAE falls: SA_QB the bit read, SA_Q its complement (both low: unresolved)
+    set got  [expr {[dict get $fig q_$k] > $vdd / 2 ? 1 : 0}]
+    set gotn [expr {[dict get $fig qn_$k] > $vdd / 2 ? 1 : 0}]
+    if {$got != [lindex $op 3] || $gotn == $got} { set reads_ok 0 }
     set s [expr {1000 * [dict get $fig split_$k]}]
-    set smin [expr {min($smin, $s)}]; set smax [expr {max($smax, $s)}]
+    set smin   [expr {min($smin, $s)}]
+    set smax   [expr {max($smax, $s)}]
     set ssbmin [expr {min($ssbmin, 1000 * [dict get $fig ssb_$k])}]
-    set ovmax [expr {max($ovmax, 1e12 * ([dict get $fig twl_$k] - [dict get $fig tsae_$k]))}]
+    set ovmax  [expr {max($ovmax, 1e12 * ([dict get $fig twl_$k] - [dict get $fig tsae_$k]))}]
     incr k
 }
 
@@ -338,6 +390,8 @@ puts "cal_cycles = $cycles"
 puts "code = $code"
 puts "sign = $sign"
 puts "mag = $mag"
+puts "cal_code = $cal_code"
+puts "code_error_lsb = [expr {$code - $cal_code}]"
 puts "split_min_mv = [format %.3f $smin]"
 puts "split_max_mv = [format %.3f $smax]"
 puts "ssb_min_mv = [format %.3f $ssbmin]"

@@ -21,6 +21,12 @@
 
 .include cells/mostrim_column.spice
 
+* the column first, as in every bench: rows 2..15 low, SEL0_B low (pair 0), SEL1_B high, WE0 = WE1 = D = 0, code 0
+Xcol wl_a0 wl_a1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ pch_b_a 0 vdd 0 0 0 sae_a
++ 0 0 0 0 0 0 0 0 0 0 0 0
++ sa_q sa_qb vdd 0 mostrim_column
+
 Vdd vdd 0 {vdd}
 
 * kit buffers from the bench's sources to PCH_B and SAE, as the logic drives them in use
@@ -42,11 +48,6 @@ Rbl vbl xcol.bl0 2k
 Vblb vblb 0 pwl(0 {vdd} 2.5n {vdd} 2.6n {vdd-0.03} 9.2n {vdd-0.03} 9.3n {vdd})
 Rblb vblb xcol.blb0 2k
 
-* the column: rows 2..15 low, SEL0_B low (pair 0), SEL1_B high, WE0 = WE1 = D = 0, code 0
-Xcol wl_a0 wl_a1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ pch_b_a 0 vdd 0 0 0 sae_a
-+ 0 0 0 0 0 0 0 0 0 0 0 0
-+ sa_q sa_qb vdd 0 mostrim_column
 Cq sa_q 0 2f
 Cqb sa_qb 0 2f
 
@@ -72,18 +73,18 @@ Cqb sa_qb 0 2f
 
 .control
 set num_threads=1
-save v(vdd) v(sae_a) v(xcol.q) v(xcol.qb) v(xcol.s) v(xcol.sb)
+save v(vdd) v(sae_a) v(xcol.xsense.q) v(xcol.xsense.qb) v(xcol.xsense.s) v(xcol.xsense.sb)
 tran 10p 19.5n
 let vh = 0.5 * v(vdd)[0]
 let v10 = 0.1 * v(vdd)[0]
-let ssb = v(xcol.s) - v(xcol.sb)
+let ssb = v(xcol.xsense.s) - v(xcol.xsense.sb)
 * read 1 (+30 mV): QB rises
 meas tran tsae_p when v(sae_a)=$&vh rise=1 td=5n
-meas tran tout_p when v(xcol.qb)=$&vh rise=1 td=5n
+meas tran tout_p when v(xcol.xsense.qb)=$&vh rise=1 td=5n
 meas tran ssb_p find ssb when v(sae_a)=$&v10 rise=1 td=5n
 * read 2 (-30 mV): Q rises
 meas tran tsae_n when v(sae_a)=$&vh rise=1 td=15n
-meas tran tout_n when v(xcol.q)=$&vh rise=1 td=15n
+meas tran tout_n when v(xcol.xsense.q)=$&vh rise=1 td=15n
 meas tran ssb_n find ssb when v(sae_a)=$&v10 rise=1 td=15n
 let delay_pos_ns = 1e9 * (tout_p - tsae_p)
 let delay_neg_ns = 1e9 * (tout_n - tsae_n)

@@ -1,20 +1,7 @@
 #!/usr/bin/env tclsh
-# Drift bench: one mismatch sample at typical process, in one circuit.
-#   temperature  search (the calibration's SAR, benches/lib/sar.tcl) at 27 C; bisection at
-#                27 C over -200..200 mV to 0.1 mV at the code found; then, with that code
-#                held, bisection at -40 C and at 125 C (option temp, checked on every
-#                transient). offset_shift_mv = max(|off(-40) - off(27)|, |off(125) - off(27)|)
-#   supply       at 27 C: search at 1.62 V and bisect there, then bisect at 1.98 V with that
-#                code held; and the reverse (search at 1.98 V, held at 1.62 V).
-#                supply_shift_mv = the larger of the two shifts
-# The held-code bisections use the same extractor over a bracket of +-2 mV around the
-# offset they are compared with, widened four times a side (up to -200..200 mV) when its
-# ends do not decide opposite; the bracket at the search's own supply is centred on 0 mV.
-# Decisions: benches/lib/decide.tcl.
-#
-# Prints: offset_shift_mv, offset_27_mv, offset_m40_mv, offset_125_mv, code,
-# supply_shift_mv, code_1v62, code_1v98, decisions, run_s.
-# Exits non-zero when a simulation, a measurement or a bisection fails.
+# ---------------------------------------------------------------------------
+# drift.tcl  drift bench: the code held over temperature and supply
+# ---------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib decide.tcl]

@@ -127,34 +127,64 @@ check::case bracket_rejects {
 # ---------------------------------------------------------------- levels
 check::case levels_signs {
     set z [::mostrim::sar::code_to_legs 0]
-    set l [::mostrim::decide::Levels $z 1 5.0 1.8]
-    check::near [dict get $l vsl] 1.8 1e-9 "vin > 0: BL0 held"
-    check::near [dict get $l vslb] 1.795 1e-9 "vin > 0: BLB0 lowered by 5 mV"
-    set l [::mostrim::decide::Levels $z 1 -7.5 1.62]
-    check::near [dict get $l vsl] 1.6125 1e-9 "vin < 0: BL0 lowered by 7.5 mV"
-    check::near [dict get $l vslb] 1.62 1e-9 "vin < 0: BLB0 held"
-    check::near [dict get $l vpch] 1.62 1e-9 "offset mode: precharge released"
-    check::near [dict get $l vdd] 1.62 1e-9 "supply"
-    check::near [dict get $l vsae] 1.62 1e-9 "SAE level"
-    set l [::mostrim::decide::Levels $z 0 0 1.98]
-    check::near [dict get $l vpch] 0 0 "search mode: precharge held on"
-    check::near [dict get $l vsl] 1.98 1e-9 "search mode: no split"
-    check::near [dict get $l vslb] 1.98 1e-9 "search mode: no split"
+    set l [::mostrim::decide::Levels $z 1 5.0]
+    check::near [dict get $l vsl] 0 0 "vin > 0: BL0 held"
+    check::near [dict get $l vslb] 5.0 1e-9 "vin > 0: BLB0 lowered by 5 mV"
+    set l [::mostrim::decide::Levels $z 1 -7.5]
+    check::near [dict get $l vsl] 7.5 1e-9 "vin < 0: BL0 lowered by 7.5 mV"
+    check::near [dict get $l vslb] 0 0 "vin < 0: BLB0 held"
+    check::that {[dict get $l vpch] == 1} "offset mode: precharge released"
+    set l [::mostrim::decide::Levels $z 0 12.0]
+    check::that {[dict get $l vpch] == 0} "search mode: precharge held on"
+    check::near [dict get $l vsl] 0 0 "search mode: no split"
+    check::near [dict get $l vslb] 0 0 "search mode: no split"
 }
 check::case levels_code_bits {
-    set l [::mostrim::decide::Levels [::mostrim::sar::code_to_legs 5] 1 0 1.8]
-    foreach {k v} {vtl4 0 vtl3 0 vtl2 1.8 vtl1 0 vtl0 1.8 vtr4 0 vtr0 0 vhl 0 vhr 0} {
-        check::near [dict get $l $k] $v 1e-9 "code +5: $k"
+    set l [::mostrim::decide::Levels [::mostrim::sar::code_to_legs 5] 1 0]
+    foreach {k v} {vtl4 0 vtl3 0 vtl2 1 vtl1 0 vtl0 1 vtr4 0 vtr0 0 vhl 0 vhr 0} {
+        check::that {[dict get $l $k] == $v} "code +5: $k"
     }
-    set l [::mostrim::decide::Levels [::mostrim::sar::code_to_legs -18] 1 0 1.8]
-    foreach {k v} {vtl4 0 vtl1 0 vtr4 1.8 vtr3 0 vtr2 0 vtr1 1.8 vtr0 0} {
-        check::near [dict get $l $k] $v 1e-9 "code -18: $k"
+    set l [::mostrim::decide::Levels [::mostrim::sar::code_to_legs -18] 1 0]
+    foreach {k v} {vtl4 0 vtl1 0 vtr4 1 vtr3 0 vtr2 0 vtr1 1 vtr0 0} {
+        check::that {[dict get $l $k] == $v} "code -18: $k"
     }
-    set l [::mostrim::decide::Levels [::mostrim::sar::decode 1 0 16] 0 0 1.8]
-    check::near [dict get $l vhr] 1.8 1e-9 "search, sign 0: half leg on the right"
-    check::near [dict get $l vhl] 0 0 "search, sign 0: left half leg off"
-    check::fails {::mostrim::decide::Levels {tl 32 tr 0 hl 0 hr 0} 1 0 1.8} "*tl = '32'*"
-    check::fails {::mostrim::decide::Levels {tl 0 tr 0 hl 0} 1 0 1.8} "*lack hr*"
+    set l [::mostrim::decide::Levels [::mostrim::sar::decode 1 0 16] 0 0]
+    check::that {[dict get $l vhr] == 1} "search, sign 0: half leg on the right"
+    check::that {[dict get $l vhl] == 0} "search, sign 0: left half leg off"
+    check::fails {::mostrim::decide::Levels {tl 32 tr 0 hl 0 hr 0} 1 0} "*tl = '32'*"
+    check::fails {::mostrim::decide::Levels {tl 0 tr 0 hl 0} 1 0} "*lack hr*"
+}
+check::case alters_only_what_changes {
+    set z [::mostrim::sar::code_to_legs 0]
+    set old [::mostrim::decide::Levels $z 1 5.0]
+    set new [::mostrim::decide::Levels [::mostrim::sar::code_to_legs 1] 1 -3.0]
+    set c [::mostrim::decide::Alters $old $new 1.62]
+    check::that {"alter vtl0 dc=1.62" in $c} "bit 0 set at the supply: $c"
+    check::that {"alter vsl dc=1.617" in $c} "BL0 lowered by 3 mV: $c"
+    check::that {"alter vslb dc=1.62" in $c} "BLB0 back at the supply: $c"
+    check::that {[llength $c] == 3} "nothing else altered: $c"
+    set c [::mostrim::decide::Alters $new [::mostrim::decide::Levels [::mostrim::sar::code_to_legs 1] 0 0] 1.8]
+    check::that {[llength [lsearch -all -inline $c "alter @vpch*"]] == 1} "search mode alters PCH_B: $c"
+    check::that {[string first {= [ 0 0 } [lsearch -inline $c "alter @vpch*"]] > 0} \
+        "search mode: PCH_B low between precharges too: $c"
+}
+
+# ---------------------------------------------------------------- memory
+# a latch whose flip sits h above off after a 1 and h below it after a 0
+proc hyst {off h after vin} {
+    set f [expr {$after ? $off + $h : $off - $h}]
+    synth $f $vin
+}
+check::case memory_of_a_hysteretic_latch {
+    foreach {off h} {3.0 0.8  -12.4 0.15  40.0 2.5} {
+        set m [::mostrim::decide::memory_of [list hyst $off $h] $off -below 1 -above 1]
+        check::near [dict get $m memory_mv] [expr {2 * $h}] 0.1 "memory of off $off, h $h"
+        check::near [dict get $m centre] $off 0.1 "centre of off $off, h $h"
+        check::near [dict get $m after1] [expr {$off + $h}] 0.1 "after a 1"
+        check::near [dict get $m after0] [expr {$off - $h}] 0.1 "after a 0, not swapped"
+    }
+    set m [::mostrim::decide::memory_of [list hyst 5.0 0] 5.0]
+    check::near [dict get $m memory_mv] 0 0.1 "no memory"
 }
 
 # ---------------------------------------------------------------- on transistors (tt)
@@ -211,8 +241,9 @@ check::case transistors_temperature_guard {
     ::mostrim::decide::temp $s 125
     set z [::mostrim::sar::code_to_legs 0]
     check::that {[::mostrim::decide::offset $s $z 20] eq "0"} "a decision at 125 C"
-    # a reset restores the header's .temp: the next decision must refuse to run at 27 C
+    # a reset restores the header's .temp: the next transient must refuse to run at 27 C
     ::mostrim::ngspice::run $s {reset}
+    ::mostrim::decide::vdd $s 1.8
     check::fails {::mostrim::decide::offset $s $z 20} "*ran at 27*not 125*"
     ::mostrim::decide::close $s
 }

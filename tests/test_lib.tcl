@@ -162,6 +162,15 @@ proc latch_band {off band v} {
     if {abs($v - $off) < $band} { return u }
     expr {$v > $off ? 1 : 0}
 }
+proc latch_band_inverted {off band v} {
+    if {abs($v - $off) < $band} { return u }
+    expr {$v > $off ? 0 : 1}
+}
+# unresolved from off - below to off + above
+proc latch_skew {off below above v} {
+    if {$v > $off - $below && $v < $off + $above} { return u }
+    expr {$v > $off ? 1 : 0}
+}
 proc latch_tie {v} {
     # A symmetric noiseless latch: an exact tie never resolves.
     if {$v == 0} { return u }
@@ -212,15 +221,26 @@ check::case bisect_zero_offset_no_fake_flip {
     check::near [dict get $r offset_mv] 0 0.05 "OFF=0"
 }
 check::case bisect_unresolved_band {
-    foreach off {-12.34 20.0 0.0} {
-        set r [::mostrim::offset::bisect [list latch_band $off 0.5]]
-        set last [lindex [dict get $r probes] end]
-        check::that {[lindex $last 1] eq "u"} "stops at the u, OFF=$off"
-        check::that {[dict get $r offset_mv] == [lindex $last 0]} "returns the u probe"
-        check::near [dict get $r offset_mv] $off 0.5 "inside the band, OFF=$off"
+    # a band of half-width 0.5 mV: both edges bisected, the flip at the band's centre
+    foreach off {-12.34 20.0 0.0 0.07} {
+        foreach kind {latch_band latch_band_inverted} {
+            set r [::mostrim::offset::bisect [list $kind $off 0.5]]
+            check::near [dict get $r offset_mv] $off 0.1 "$kind: centre of the band, OFF=$off"
+            check::near [dict get $r band_mv] 1.0 0.2 "$kind: band width, OFF=$off"
+            check::that {[dict get $r edge_lo_mv] < [dict get $r edge_hi_mv]} "edges in order"
+            check::near [dict get $r edge_lo_mv] [expr {$off - 0.5}] 0.1 "$kind: lower edge"
+        }
     }
+    # a band narrower than the resolution that a probe still hits
     set r [::mostrim::offset::bisect [list latch_band 5.0 0.02]]
     check::near [dict get $r offset_mv] 5.0 0.1 "narrow band"
+    # no band: width 0
+    set r [::mostrim::offset::bisect [list latch 12.0]]
+    check::that {[dict get $r band_mv] == 0} "no unresolved probe, no band"
+    # an asymmetric band: centre between its edges, not at the probe that found it
+    set r [::mostrim::offset::bisect [list latch_skew 10.0 0.2 2.0]]
+    check::near [dict get $r offset_mv] 10.9 0.1 "centre of a skewed band"
+    check::near [dict get $r band_mv] 2.2 0.2 "width of a skewed band"
 }
 check::case bisect_ends_same {
     check::fails {::mostrim::offset::bisect [list latch 250]} "*ends do not decide opposite*"

@@ -179,7 +179,8 @@ for leaf in $LEAVES; do
       holds "$v" "(a[5]/a[6]) <= (a[3]/a[4]) + 1e-9" || why="$why PU stronger than PG on $s;"
     done ;;
   mostrim_pchmux)
-    for p in "MPCBL0 MPCBLB0 MPCBL1 MPCBLB1 MPCDL MPCDLB" "MPEQ0 MPEQ1 MPEQD" "MPSBL0 MPSBLB0 MPSBL1 MPSBLB1"; do
+    # the bitlines' precharge and equalizers alike, DL/DLB's alike (they also restore S/SB)
+    for p in "MPCBL0 MPCBLB0 MPCBL1 MPCBLB1" "MPCDL MPCDLB" "MPEQ0 MPEQ1" "MPSBL0 MPSBLB0 MPSBL1 MPSBLB1"; do
       set -- $p; for m in "$@"; do
         [ "$(d $m W)/$(d $m L)" = "$(d $1 W)/$(d $1 L)" ] || why="$why $m differs from $1;"
       done

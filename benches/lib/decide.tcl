@@ -1,46 +1,6 @@
-# decide.tcl -- one offset decision of the sense amplifier on transistors, for the
-# cal, trim and drift benches. One ngspice pipe session (ngspice.tcl) on one deck, loaded
-# once: a mismatch sample stays one circuit while the code, the split, the mode and the
-# supply change by `alter` of the deck's sources and the temperature by `option temp`
-# (no reset: a reset re-parses the deck, costs more than a transient, and restores the
-# header's .temp). Each transient's reported temperature is checked.
-#
-# The deck instantiates mostrim_column as cells/mostrim_column.spice defines it: every WL
-# low, WE0 = WE1 = 0, D = 0, SEL0_B = 0 (pair 0 selected), SEL1_B = 1. PCH_B and SAE come
-# through sky130_fd_sc_hd__buf_4, TL*, TR*, HL and HR through buf_2, from sources with
-# 50 ps edges. The split source holds one bitline at vdd and lowers the other by |vin|,
-# each through 2 kOhm (positive vin: DL above DLB, so BLB0 is lowered).
-#   offset mode: PCH_B low 0..1 ns, then high; S/SB settle on the split for 1.5 ns;
-#                SAE crosses VDD/2 at its pin at 2.61 ns (tt; 2.73 ss_cold, 2.59 ff_hot).
-#   search mode: PCH_B low throughout, vin = 0 (calibration: inputs at the precharge level).
-# Q - QB is read at 7.0 ns, about 4.4 ns after SAE: the calibration takes its decision
-# up to a half cycle (5 ns) after SAE. Read 1.5 ns after SAE, inputs within about +-3 mV
-# of the flip (tt, nominal die) were still unresolved, too wide for a 0.1 mV bisection;
-# read at 7.0 ns that band is under 0.01 mV at tt and under 0.2 mV at fs_hot and sf_cold
-# (code 0), and 1.3..2.9 mV wide at ss_cold (every code), where it limits the offset.
-# A decision is 1 when Q is high (S fell: the latch read DL below DLB), 0 when QB is high,
-# u when they are less than VDD/2 apart at the read (offset::classify).
-#
-#   set s [::mostrim::decide::open DIR ?-header F? ?-netlist F? ?-timeout MS?]
-#   ::mostrim::decide::offset $s LEGS VIN_MV     -> 1 | 0 | u   (offset mode)
-#   ::mostrim::decide::search $s LEGS            -> 1 | 0 | u   (search mode)
-#   ::mostrim::decide::bisect $s LEGS ?bisect options?   -> offset::bisect's dict
-#   ::mostrim::decide::near $s LEGS GUESS_MV ?-below mV? ?-above mV? ?-resolution mV?
-#       bisection over GUESS-below .. GUESS+above; when the ends do not decide opposite,
-#       the bracket widens (x4 a side) up to -200..200 mV and the bisection is redone
-#       (bracket, below, with this session's decisions)
-#   ::mostrim::decide::sar $s                    -> sar::search's dict, on this session
-#   ::mostrim::decide::temp $s T ; ::mostrim::decide::vdd $s V ; ::mostrim::decide::count $s
-#   ::mostrim::decide::close $s
-# LEGS is a dict {tl 0..31 tr 0..31 hl 0|1 hr 0|1}, as sar.tcl's decode gives it.
-# Any ngspice error, failed measure or unparsed value is an error, never a decision.
-#
-# Pure helpers, with no simulator (tested in tests/test_benches.tcl):
-#   ::mostrim::decide::bracket DECIDE GUESS_MV ?options?   -> as near, DECIDE vin -> 1|0|u
-#   ::mostrim::decide::Levels LEGS MODE VIN_MV VDD          -> dict source -> volts
-#   ::mostrim::decide::sweep_figures OFFSETS -> dict range_positive_mv range_negative_mv
-#       step_max_mv step_max_code lsb_mv, from a dict code -> offset over -31..31
-#   ::mostrim::decide::shift_max REF OTHERS  -> largest |other - ref|
+# ---------------------------------------------------------------------------
+# decide.tcl  offset decisions of the sense core, clocked as in use
+# ---------------------------------------------------------------------------
 
 set _here [file dirname [file normalize [info script]]]
 source [file join $_here ngspice.tcl]
@@ -51,67 +11,88 @@ source [file join $_here kitcells.tcl]
 namespace eval ::mostrim::decide {
     variable root [file dirname [file dirname $::_here]]
     variable state [dict create]
-    # Q - QB is read at 7.0 ns, about 4.4 ns after SAE crosses VDD/2 at its pin, as the
-    # calibration takes a decision: SAE is high for a half cycle (5 ns) and the output
-    # latch holds the decision to the next rising edge
-    variable t_read 7.0
-    # largest transient step (ns): the step is set by reltol, not by this bound
-    variable t_max 0.5
+
+    # cycle of the 100 MHz clock (ns); the rising edge opens a cycle at 0
+    variable period   10.0
+    # precharge (PCH_B low) in the first part of an offset cycle
+    variable pch_on   0.2
+    variable pch_off  3.0
+    # SAE high in the second half, as mostrim_cal fires it; falls at the next rising edge
+    variable sae_on   5.0
+    # code and split change here, during the precharge; the pause comes before it
+    variable t_change 0.3
+    variable t_pause  0.1
+    variable edge     0.05
+    # largest transient step (ns)
+    variable t_max    0.5
+    # one transient runs at most this long (ns); a new one starts after it
+    variable t_stop   100000
     variable bits {tl4 tl3 tl2 tl1 tl0 tr4 tr3 tr2 tr1 tr0 hl hr}
+    # split source: one bitline held at vdd, the other lowered, each through 2 kOhm
+    variable r_split 2k
+    # each bitline of the sense core carries its sixteen cells' access-device drains
+    # (about 0.5 fF each) and its 8 fF of wire
+    variable c_bitline 16f
+    # a forced decision before a probe: the bisection's ends
+    variable force_mv 200.0
+    variable extra_save ""
 }
 unset _here
 
-proc ::mostrim::decide::deck {path header netlist} {
+# ---- deck
+
+proc ::mostrim::decide::deck {path header netlist reltol} {
     variable root
     variable bits
-    set kit [::mostrim::kitcells::write {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__nand2_1} \
+    variable r_split
+    variable c_bitline
+    variable period
+    variable pch_on
+    variable pch_off
+    variable sae_on
+    variable edge
+    set kit [::mostrim::kitcells::write {sky130_fd_sc_hd__buf_4
+        sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__inv_1
+        sky130_fd_sc_hd__or2_1 sky130_fd_sc_hd__dlygate4sd3_1} \
         [file join [file dirname $path] kitcells.spice]]
-    set t "* Mostrim offset decision (written by benches/lib/decide.tcl)\n"
+    set t "* Mostrim offset decisions (written by benches/lib/decide.tcl)\n"
     append t ".include $header\n.include $netlist\n"
     append t ".include [file join $root cells mostrim_column.spice]\n.include $kit\n"
-    append t "VDD vdd 0 {vdd}\n"
-    # PCH_B: precharge on 0..1 ns, then off (offset mode; search mode alters the last level to 0)
-    append t "Vpch pch_s 0 pwl(0 0 1n 0 1.05n {vdd})\n"
-    append t "Xbpch pch_s 0 0 vdd vdd pch_a sky130_fd_sc_hd__buf_4\n"
-    # SAE: the source rises at 2.40 ns; VDD/2 at the pin at 2.61 ns (tt)
-    append t "Vsae sae_s 0 pwl(0 0 2.4n 0 2.45n {vdd})\n"
-    append t "Xbsae sae_s 0 0 vdd vdd sae_a sky130_fd_sc_hd__buf_4\n"
-    # the code's pins, each a level altered between decisions
-    foreach b $bits {
-        append t "V$b ${b}_s 0 0\nXb$b ${b}_s 0 0 vdd vdd ${b}_a sky130_fd_sc_hd__buf_2\n"
-    }
-    # the split: one bitline held at vdd, the other lowered by |vin|, each through 2 kOhm
-    # (the source resistance of the bench's split); BL0 and BLB0 are the column's own
-    # nets, reached by their flattened names
-    append t "Vsl sl 0 {vdd}\nRsl sl xcol.bl0 2k\n"
-    append t "Vslb slb 0 {vdd}\nRslb slb xcol.blb0 2k\n"
-    # rows idle, no write, D = 0, pair 0 selected (SEL0_B = 0, SEL1_B = 1): static levels
-    set wl [lrepeat 16 0]
-    append t "Xcol [join $wl] pch_a 0 vdd 0 0 0 sae_a [join [lmap b $bits {set b ${b}_a}]] sa_q sa_qb vdd 0 mostrim_column\n"
-    # the output latch's next stage, as in the column bench
+
+    # sense core first, as in the column: the same draws under one seed
+    append t "Xdut bl0 blb0 bl1 blb1 pch_a 0 vdd sae_a [join [lmap b $bits {set b ${b}_a}]]\
+ sa_q sa_qb vdd 0 mostrim_sense\n"
+    foreach n {bl0 blb0 bl1 blb1} { append t "Cb$n $n 0 $c_bitline\n" }
     append t "Cq sa_q 0 2f\nCqb sa_qb 0 2f\n"
-    # latches start from a known state: the output latch, and the cells (alternate data)
-    set ic [list v(sa_q)=0]
-    for {set c 0} {$c < 2} {incr c} {
-        for {set r 0} {$r < 16} {incr r} {
-            lappend ic "v(xcol.xc${c}r$r.[expr {($r + $c) % 2 ? "qb" : "q"}])=0"
-        }
+    append t "VDD vdd 0 {vdd}\n"
+
+    # drivers as the logic's: kit buffers from sources with real edges. SAE and PCH_B are
+    # periodic, so their edges are the transient's breakpoints; the code and the split
+    # are levels, altered at a pause inside the precharge.
+    append t "Vpch pch_s 0 pulse({vdd} 0 ${pch_on}n ${edge}n ${edge}n [expr {$pch_off - $pch_on - $edge}]n ${period}n)\n"
+    append t "Xbpch pch_s 0 0 vdd vdd pch_a sky130_fd_sc_hd__buf_4\n"
+    append t "Vsae sae_s 0 pulse(0 {vdd} ${sae_on}n ${edge}n ${edge}n [expr {$period - $sae_on - $edge}]n ${period}n)\n"
+    append t "Xbsae sae_s 0 0 vdd vdd sae_a sky130_fd_sc_hd__buf_4\n"
+    # code levels through 1 kOhm, a logic output's impedance: the trim's own leg drivers
+    # load them, and a kit buffer each would double the equations of a decision
+    foreach b $bits {
+        append t "V$b ${b}_s 0 dc 0\nR$b ${b}_s ${b}_a 1k\n"
     }
-    append t ".ic [join $ic]\n"
-    # reltol 1e-5: node tolerance of 18 uV at 1.8 V, so that a 0.1 mV flip is the
-    # latch's and not the solver's (the flip of code 31 at tt, against reltol 1e-6:
-    # 0.4..3.0 mV off at 1e-3, 0.6..0.8 mV at 1e-4, 0.1..0.14 mV at 1e-5, for steps
-    # bounded at 0.05..0.5 ns); no operating-point listing; keep only Q and QB
-    # KLU: the same answers as the default sparse solver here, about 20 % sooner
-    append t ".options noinit reltol=1e-5 klu\n.save v(xcol.q) v(xcol.qb)\n.end\n"
+    append t "Vsl sl 0 dc {vdd}\nRsl sl bl0 $r_split\n"
+    append t "Vslb slb 0 dc {vdd}\nRslb slb blb0 $r_split\n"
+
+    # reltol 1e-5 keeps the solver's error on a flip under 0.1 mV
+    append t ".options noinit reltol=$reltol klu\n.save v(sa_q) v(sa_qb) $::mostrim::decide::extra_save\n.end\n"
     set f [::open $path w]; puts -nonewline $f $t; ::close $f
     return $path
 }
 
+# ---- session
+
 proc ::mostrim::decide::open {dir args} {
     variable state
     variable bits
-    set o [dict create -header "" -netlist "" -timeout 120000]
+    set o [dict create -header "" -netlist "" -timeout 120000 -reltol 1e-5]
     if {[llength $args] % 2} { error "decide::open: option without a value" }
     foreach {k v} $args {
         if {![dict exists $o $k]} { error "decide::open: unknown option \"$k\"" }
@@ -124,7 +105,6 @@ proc ::mostrim::decide::open {dir args} {
         }
         if {![file readable [dict get $o $k]]} { error "decide::open: cannot read [dict get $o $k]" }
     }
-    # the supply and the temperature are the header's
     set f [::open [dict get $o -header]]; set h [read $f]; ::close $f
     if {![regexp -line {^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$} $h -> vdd]} {
         error "decide::open: no .param vdd in [dict get $o -header]"
@@ -133,13 +113,14 @@ proc ::mostrim::decide::open {dir args} {
         error "decide::open: no .temp in [dict get $o -header]"
     }
     file mkdir $dir
-    set deck [deck [file join $dir decide.cir] [dict get $o -header] [dict get $o -netlist]]
-    set s [::mostrim::ngspice::open $deck -log [file join $dir decide.log] -timeout [dict get $o -timeout]]
-    # the sources' levels as the deck sets them
-    set applied [dict create vdd $vdd vsae $vdd vpch $vdd vsl $vdd vslb $vdd]
-    foreach b $bits { dict set applied v$b 0 }
-    dict set state $s [dict create applied $applied vdd [expr {double($vdd)}] \
-        temp [expr {double($temp)}] count 0]
+    set deck [deck [file join $dir decide.cir] [dict get $o -header] [dict get $o -netlist] \
+        [dict get $o -reltol]]
+    set s [::mostrim::ngspice::open $deck -log [file join $dir decide.log] \
+        -timeout [dict get $o -timeout] -stops 1]
+    set levels [dict create vsl 0.0 vslb 0.0 vpch 1]
+    foreach b $bits { dict set levels v$b 0 }
+    dict set state $s [dict create vdd [expr {double($vdd)}] temp [expr {double($temp)}] \
+        count 0 cycle 0 running 0 levels $levels pch_level 1 cycles 0]
     return $s
 }
 
@@ -154,8 +135,15 @@ proc ::mostrim::decide::count {s} {
     dict get $state $s count
 }
 
-# The levels (V) of the code's sources from a legs dict, at supply vdd.
-proc ::mostrim::decide::LegLevels {legs vdd} {
+proc ::mostrim::decide::cycles {s} {
+    variable state
+    dict get $state $s cycles
+}
+
+# ---- levels
+
+# The code's levels (0 or 1) from a legs dict.
+proc ::mostrim::decide::LegLevels {legs} {
     foreach k {tl tr hl hr} {
         if {![dict exists $legs $k]} { error "decide: legs lack $k: $legs" }
     }
@@ -165,71 +153,156 @@ proc ::mostrim::decide::LegLevels {legs vdd} {
             error "decide: $n = '$v', 0..$max expected"
         }
     }
-    set p [dict create vhl [expr {$hl * $vdd}] vhr [expr {$hr * $vdd}]]
+    set p [dict create vhl $hl vhr $hr]
     for {set i 4} {$i >= 0} {incr i -1} {
-        dict set p vtl$i [expr {(($tl >> $i) & 1) * $vdd}]
-        dict set p vtr$i [expr {(($tr >> $i) & 1) * $vdd}]
+        dict set p vtl$i [expr {($tl >> $i) & 1}]
+        dict set p vtr$i [expr {($tr >> $i) & 1}]
     }
     return $p
 }
 
-# Every source of the deck at supply vdd: the code, the mode (1 offset, 0 search) and
-# the split vin_mv (positive: DL above DLB, so BLB0 is the lowered line).
-proc ::mostrim::decide::Levels {legs mode vin_mv vdd} {
-    set v [dict merge [LegLevels $legs $vdd] [dict create vdd $vdd vsae $vdd \
-        vpch [expr {$mode * $vdd}] \
-        vsl [expr {$vdd - max(-$vin_mv, 0) * 1e-3}] \
-        vslb [expr {$vdd - max($vin_mv, 0) * 1e-3}]]]
-    dict map {k x} $v { format %.7g $x }
+# One cycle's wanted levels: code bits 0/1, the split (mV lowered on each bitline) and the
+# precharge mode (1 offset: released before SAE; 0 search: held on). Positive vin_mv puts
+# DL above DLB, so BLB0 is the lowered line.
+proc ::mostrim::decide::Levels {legs mode vin_mv} {
+    dict merge [LegLevels $legs] [dict create \
+        vpch $mode \
+        vsl [expr {$mode ? max(-$vin_mv, 0.0) : 0.0}] \
+        vslb [expr {$mode ? max($vin_mv, 0.0) : 0.0}]]
 }
 
-# Sources are changed by alter, between transients of one circuit: no re-parse, so the
-# mismatch sample stays the same circuit. One transient; returns 1, 0 or u.
-proc ::mostrim::decide::Decide {s want} {
-    variable state
-    variable t_read
-    set cur [dict get $state $s applied]
+# The alter commands that take the sources from the levels old to new.
+proc ::mostrim::decide::Alters {old new vdd} {
+    variable period
+    variable pch_on
+    variable pch_off
+    variable edge
     set cmds {}
-    dict for {k v} $want {
-        if {![dict exists $cur $k]} { error "decide: no source $k" }
-        if {[dict get $cur $k] == $v} continue
-        switch -- $k {
-            vpch { lappend cmds "alter @vpch\[pwl\] = \[ 0 0 1n 0 1.05n $v \]" }
-            vsae { lappend cmds "alter @vsae\[pwl\] = \[ 0 0 2.4n 0 2.45n $v \]" }
-            default { lappend cmds "alter $k dc=$v" }
+    dict for {key v} $new {
+        if {[dict exists $old $key] && [dict get $old $key] == $v} continue
+        switch -glob -- $key {
+            vpch {
+                # offset: high between precharges; search: low throughout
+                set high [expr {$v ? $vdd : 0}]
+                lappend cmds "alter @vpch\[pulse\] = \[ $high 0 ${pch_on}n ${edge}n ${edge}n\
+                    [expr {$pch_off - $pch_on - $edge}]n ${period}n \]"
+            }
+            vsl - vslb { lappend cmds "alter $key dc=[format %.7g [expr {$vdd - $v * 1e-3}]]" }
+            default    { lappend cmds "alter $key dc=[format %.7g [expr {$v * $vdd}]]" }
         }
     }
+    return $cmds
+}
+
+# One cycle with the wanted levels. They are applied at a pause inside the cycle's
+# precharge (both modes hold PCH_B low there), and the decision is read from the output
+# latch at the rising edge that closes the cycle. A new transient starts at the first
+# cycle, after a change of temperature or supply, and when the last one runs out.
+proc ::mostrim::decide::Cycle {s new} {
+    variable state
+    variable period
+    variable t_pause
+    variable t_change
     variable t_max
-    lappend cmds "tran 10p [expr {$t_read + 0.05}]n 0 ${t_max}n" \
-        "meas tran vq find v(xcol.q) at=${t_read}n" "meas tran vqb find v(xcol.qb) at=${t_read}n" \
-        "destroy all"
-    set text [::mostrim::ngspice::run $s $cmds]
-    dict set state $s applied [dict merge $cur $want]
-    # the temperature ngspice ran at must be the one asked for
-    if {![regexp {Doing analysis at TEMP = ([-0-9.eE+]+)} $text -> t]} {
-        error "decide: no temperature in the transient's output"
+    variable t_stop
+    set st [dict get $state $s]
+    set vdd [dict get $st vdd]
+    set k [dict get $st cycle]
+    if {[dict get $st running] && ($k + 2) * $period > $t_stop} {
+        ::mostrim::ngspice::run $s {{delete all}}
+        dict set st running 0
     }
-    if {abs($t - [dict get $state $s temp]) > 1e-6} {
-        error "decide: transient ran at $t C, not [dict get $state $s temp] C"
+    if {![dict get $st running]} {
+        # a new transient starts from an operating point: its first cycle is a decision
+        # before the one that counts, and is not read
+        set cmds [list "alter vdd dc=$vdd" {*}[Alters {} $new $vdd] \
+            "stop when time > [format %.6f [expr {$period + $t_pause}]]n" \
+            "tran 10p ${t_stop}n 0 ${t_max}n" {delete all}]
+        set first [::mostrim::ngspice::run $s $cmds]
+        if {![regexp {condition met: stop} $first]} { error "decide: the first cycle did not pause" }
+        set k 1
+        dict set st running 1
+        dict set st levels $new
+        dict set st cycles [expr {[dict get $st cycles] + 1}]
     }
-    set d [::mostrim::ngspice::figures $text {vq vqb}]
+    set T [expr {$k * $period}]
+    set tend [expr {$T + $period}]
+    set text [expr {[info exists first] ? $first : ""}]
+    set alters [Alters [dict get $st levels] $new $vdd]
+    set cmds {}
+    if {[llength $alters]} {
+        set tc [expr {$T + $t_change}]
+        set r [::mostrim::ngspice::run $s [list "stop when time > [format %.6f $tc]n" resume \
+            {let tlast = time[length(time)-1]} {print tlast} {delete all}]]
+        append text $r
+        set tl [dict get [::mostrim::ngspice::figures $r tlast] tlast]
+        if {$tl * 1e9 > $tc + 0.2} { error "decide: paused at $tl s, not near [format %.3f $tc] ns" }
+        set cmds $alters
+    }
+    lappend cmds "stop when time > [format %.6f [expr {$tend + $t_pause}]]n" resume
+    lappend cmds "meas tran dq find v(sa_q) at=[format %.6f $tend]n" \
+        "meas tran dqb find v(sa_qb) at=[format %.6f $tend]n" \
+        {let tlast = time[length(time)-1]} {print tlast} {delete all}
+    set r [::mostrim::ngspice::run $s $cmds]
+    append text $r
+
+    if {[regexp -all {condition met: stop} $text] < 1} {
+        error "decide: the transient did not pause at the end of cycle $k"
+    }
+    set temps [regexp -all -inline {Doing analysis at TEMP = ([-0-9.eE+]+)} $text]
+    if {![llength $temps]} { error "decide: no temperature in the transient's output" }
+    foreach {- t} $temps {
+        if {abs($t - [dict get $st temp]) > 1e-6} {
+            error "decide: transient ran at $t C, not [dict get $st temp] C"
+        }
+    }
+    set d [::mostrim::ngspice::figures $r {dq dqb tlast}]
+    # the pause must come before the next cycle's precharge
+    if {[dict get $d tlast] * 1e9 >= $tend + $t_change} {
+        error "decide: paused at [dict get $d tlast] s, after the next cycle's changes"
+    }
+    dict set st running 1
+    dict set st cycle [expr {$k + 1}]
+    dict set st levels $new
+    dict set st cycles [expr {[dict get $st cycles] + 1}]
+    dict set state $s $st
+    return [::mostrim::offset::classify [dict get $d dq] [dict get $d dqb] $vdd]
+}
+
+proc ::mostrim::decide::Counted {s r} {
+    variable state
     dict set state $s count [expr {[dict get $state $s count] + 1}]
-    return [::mostrim::offset::classify [dict get $d vq] [dict get $d vqb] [dict get $state $s vdd]]
+    return $r
 }
 
-proc ::mostrim::decide::offset {s legs vin_mv} {
-    variable state
+# ---- decisions
+
+# One offset decision at split vin_mv (positive: DL above DLB). With -after 1 or 0, the
+# probe follows a forced decision of that value (the split at the bisection's end).
+proc ::mostrim::decide::offset {s legs vin_mv args} {
+    variable force_mv
     if {![::mostrim::offset::IsNumber $vin_mv]} { error "decide: vin_mv = '$vin_mv'" }
-    Decide $s [Levels $legs 1 $vin_mv [dict get $state $s vdd]]
+    set after ""
+    foreach {k v} $args {
+        if {$k ne "-after" || $v ni {1 0 ""}} { error "decide::offset: bad option $k $v" }
+        set after $v
+    }
+    if {$after ne ""} {
+        set f [Cycle $s [Levels $legs 1 [expr {$after ? -$force_mv : $force_mv}]]]
+        if {$f ne $after} { error "decide: forced decision read $f, not $after" }
+    }
+    Counted $s [Cycle $s [Levels $legs 1 $vin_mv]]
 }
 
+# A calibration decision: precharge held on, no split.
 proc ::mostrim::decide::search {s legs} {
-    variable state
-    Decide $s [Levels $legs 0 0 [dict get $state $s vdd]]
+    Counted $s [Cycle $s [Levels $legs 0 0.0]]
 }
 
 proc ::mostrim::decide::bisect {s legs args} {
-    ::mostrim::offset::bisect [list ::mostrim::decide::offset $s $legs] {*}$args
+    set after ""
+    if {[dict exists $args -after]} { set after [dict get $args -after]; dict unset args -after }
+    ::mostrim::offset::bisect [list ::mostrim::decide::Probe $s $legs $after] {*}$args
 }
 
 # Bisection (offset::bisect) in a bracket around a guess; a bracket whose ends decide
@@ -266,28 +339,56 @@ proc ::mostrim::decide::bracket {decide guess args} {
     }
 }
 
+# -after 1|0 makes every probe follow a forced decision of that value.
 proc ::mostrim::decide::near {s legs guess args} {
-    bracket [list ::mostrim::decide::offset $s $legs] $guess {*}$args
+    set after ""
+    if {[dict exists $args -after]} { set after [dict get $args -after]; dict unset args -after }
+    bracket [list ::mostrim::decide::Probe $s $legs $after] $guess {*}$args
+}
+
+proc ::mostrim::decide::Probe {s legs after vin_mv} {
+    offset $s $legs $vin_mv -after $after
+}
+
+# Decision memory: the flip after a forced 1 and after a forced 0, around a guess.
+# Returns after1, after0, memory_mv (|after1 - after0|), centre, band_mv (the wider band).
+proc ::mostrim::decide::memory {s legs guess args} {
+    memory_of [list ::mostrim::decide::Probe $s $legs] $guess {*}$args
+}
+
+# The same from numbers alone: PROBE is called as {*}$probe AFTER vin_mv.
+proc ::mostrim::decide::memory_of {probe guess args} {
+    set r1 [bracket [concat $probe 1] $guess {*}$args]
+    set r0 [bracket [concat $probe 0] $guess {*}$args]
+    set a1 [dict get $r1 offset_mv]
+    set a0 [dict get $r0 offset_mv]
+    dict create after1 $a1 after0 $a0 memory_mv [expr {abs($a1 - $a0)}] \
+        centre [expr {0.5 * ($a1 + $a0)}] \
+        band_mv [expr {max([dict get $r1 band_mv], [dict get $r0 band_mv])}] \
+        decisions [expr {[dict get $r1 decisions] + [dict get $r0 decisions]}]
 }
 
 proc ::mostrim::decide::sar {s} {
     ::mostrim::sar::search [list ::mostrim::decide::search $s]
 }
 
-# Temperature: option temp acts on the next analysis (a reset would restore the header's
-# .temp); each transient's reported temperature is checked against it.
+# Temperature and supply act on the next transient: the running one ends here, and each
+# transient's reported temperature is checked against the one asked for.
 proc ::mostrim::decide::temp {s t} {
     variable state
     if {![::mostrim::offset::IsNumber $t]} { error "decide::temp: '$t'" }
-    ::mostrim::ngspice::run $s [list "option temp=$t"]
+    set cmds [list "option temp=$t"]
+    if {[dict get $state $s running]} { set cmds [linsert $cmds 0 {delete all}] }
+    ::mostrim::ngspice::run $s $cmds
     dict set state $s temp [expr {double($t)}]
+    dict set state $s running 0
 }
 
-# Supply: every source of the deck follows it at the next decision (alter, no re-parse).
 proc ::mostrim::decide::vdd {s v} {
     variable state
     if {![::mostrim::offset::IsNumber $v] || $v <= 0} { error "decide::vdd: '$v'" }
     dict set state $s vdd [expr {double($v)}]
+    dict set state $s running 0
 }
 
 # ---- figures of a trim sweep and of a drift, from numbers alone

@@ -1,18 +1,26 @@
-# Copies the kit's standard cells that a bench's own circuit uses (buffers, the output
-# latch's NAND gates) out of the kit's SPICE library into one small file, so that a deck
-# includes only what it needs. Errors when a cell is missing from the kit.
-namespace eval ::mostrim::kitcells {}
+# ---------------------------------------------------------------------------
+# kitcells.tcl  kit standard cells for a bench's own deck
+# ---------------------------------------------------------------------------
 
+namespace eval ::mostrim::kitcells {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
+
+# Copies the kit cells a deck uses into one file: each as Magic extracts the kit's layout
+# (`make kitcells`, by `signoff extract`), so its devices carry junction areas and its
+# wires their capacitance. A cell not extracted yet is an error.
 proc ::mostrim::kitcells::write {cells out} {
-    set lib [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-    set f [open $lib]; set text [read $f]; close $f
+    variable root
     set o [open $out w]
-    puts $o "* kit standard cells copied from the kit's sky130_fd_sc_hd SPICE library at run time"
+    puts $o "* kit standard cells, extracted from the kit's layout by signoff extract (make kitcells)"
     foreach cell $cells {
-        set start [string first ".subckt $cell " $text]
-        if {$start < 0} { close $o; error "kitcells: $cell is not in $lib" }
-        set end [string first ".ends" $text $start]
-        puts $o [string range $text $start [expr {$end + 4}]]
+        set p [file join $root build extracted $cell.spice]
+        if {![file readable $p]} { close $o; error "kitcells: $p is missing: run make kitcells" }
+        set f [open $p]; set text [read $f]; close $f
+        if {![regexp "\\.subckt $cell .*?\\.ends" $text sub]} {
+            close $o; error "kitcells: no .subckt $cell in $p"
+        }
+        puts $o $sub
     }
     close $o
     return $out

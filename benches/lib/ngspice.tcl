@@ -33,6 +33,12 @@ proc ::mostrim::ngspice::IsNumber {v} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v
 }
 
+# A transient paused at a stop condition says so in these two lines, which a session
+# opened with -stops 1 does not count as errors.
+proc ::mostrim::ngspice::Paused {line} {
+    expr {[string trim $line] in {{simulation interrupted} {tran simulation interrupted} {doAnalyses: pause requested}}}
+}
+
 proc ::mostrim::ngspice::ErrorLine {line} {
     variable error_cased
     variable error_any
@@ -94,11 +100,13 @@ proc ::mostrim::ngspice::open {deck args} {
     variable serial
     set log ""
     set timeout 600000
+    set stops 0
     if {[llength $args] % 2} { error "ngspice::open: option without a value" }
     foreach {k v} $args {
         switch -- $k {
             -log { set log $v }
             -timeout { set timeout $v }
+            -stops { set stops $v }
             default { error "ngspice::open: unknown option \"$k\"" }
         }
     }
@@ -115,7 +123,7 @@ proc ::mostrim::ngspice::open {deck args} {
     fconfigure $chan -blocking 0 -buffering line -translation auto
     set s ngspice[incr serial]
     dict set sessions $s [dict create chan $chan pids [pid $chan] log $f \
-        timeout $timeout count 0 fatal "" deck $deck]
+        timeout $timeout count 0 fatal "" deck $deck stops $stops]
     Log $s "# ngspice -p $deck"
     # The first batch reads the load messages, so a deck that fails to load
     # fails here; one thread, as in signoff's own runs.
@@ -168,6 +176,7 @@ proc ::mostrim::ngspice::run {s commands} {
         # Echoed commands, with or without ngspice's prompt, are not output.
         regsub {^ngspice [0-9]+ -> } $line {} bare
         if {[lsearch -exact $sent [string trim $bare]] >= 0} continue
+        if {[dict get $sessions $s stops] && [Paused $bare]} continue
         lappend kept $bare
         if {[ErrorLine $bare]} { lappend errors $bare }
     }

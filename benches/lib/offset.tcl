@@ -7,7 +7,7 @@
 #
 #   ::mostrim::offset::classify VQ VQB VDD        -> 1 | 0 | u
 #   ::mostrim::offset::bisect DECIDE ?-lo mV? ?-hi mV? ?-resolution mV? ?-first mV?
-#       -> dict offset_mv, probes {{split result} ...}, decisions
+#       -> dict offset_mv, band_mv, edge_lo_mv, edge_hi_mv, probes, decisions
 
 namespace eval ::mostrim::offset {}
 
@@ -38,9 +38,11 @@ proc ::mostrim::offset::Decide {decide v} {
 
 # The ends must decide opposite. The first split is at +first (never exactly
 # 0 mV, where a symmetric noiseless latch never resolves), then the midpoint.
-# A u marks the flip and is returned at once. Otherwise the interval closes
-# to the resolution and its midpoint is the split where the decision changes
-# from the lo end's value to the hi end's.
+# Without an unresolved probe the interval closes to the resolution and its
+# midpoint is the flip. A u marks the unresolved band: both of its edges are
+# bisected to the resolution and the flip is the band's centre.
+# Returns offset_mv, band_mv (0 when no probe was unresolved), edge_lo_mv,
+# edge_hi_mv, probes {{split result} ...} and decisions.
 proc ::mostrim::offset::bisect {decide args} {
     set o [dict create -lo -200.0 -hi 200.0 -resolution 0.1 -first 0.05]
     if {[llength $args] % 2} { error "offset::bisect: option without a value" }
@@ -68,15 +70,41 @@ proc ::mostrim::offset::bisect {decide args} {
         error "offset::bisect: ends do not decide opposite ($lo mV and $hi mV both $dlo)"
     }
     set p [expr {($first > $lo && $first < $hi) ? $first : 0.5 * ($lo + $hi)}]
+    set band ""
     while {$hi - $lo > $res} {
         set r [Decide $decide $p]
         lappend probes [list $p $r]
-        if {$r eq "u"} {
-            return [dict create offset_mv $p probes $probes decisions [llength $probes]]
-        }
+        if {$r eq "u"} { set band $p; break }
         if {$r eq $dlo} { set lo $p } else { set hi $p }
         set p [expr {0.5 * ($lo + $hi)}]
     }
-    return [dict create offset_mv [expr {0.5 * ($lo + $hi)}] probes $probes \
-        decisions [llength $probes]]
+    if {$band eq ""} {
+        set mid [expr {0.5 * ($lo + $hi)}]
+        return [dict create offset_mv $mid band_mv 0.0 edge_lo_mv $lo edge_hi_mv $hi \
+            probes $probes decisions [llength $probes]]
+    }
+
+    # lower edge: between the low end's decision and u
+    set a $lo
+    set b $band
+    while {$b - $a > $res} {
+        set m [expr {0.5 * ($a + $b)}]
+        set r [Decide $decide $m]
+        lappend probes [list $m $r]
+        if {$r eq $dlo} { set a $m } else { set b $m }
+    }
+    set edge_lo [expr {0.5 * ($a + $b)}]
+    # upper edge: between u and the high end's decision
+    set a $band
+    set b $hi
+    while {$b - $a > $res} {
+        set m [expr {0.5 * ($a + $b)}]
+        set r [Decide $decide $m]
+        lappend probes [list $m $r]
+        if {$r eq $dhi} { set b $m } else { set a $m }
+    }
+    set edge_hi [expr {0.5 * ($a + $b)}]
+    return [dict create offset_mv [expr {0.5 * ($edge_lo + $edge_hi)}] \
+        band_mv [expr {$edge_hi - $edge_lo}] edge_lo_mv $edge_lo edge_hi_mv $edge_hi \
+        probes $probes decisions [llength $probes]]
 }

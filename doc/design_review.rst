@@ -1,0 +1,272 @@
+=========================
+Mostrim design review table
+=========================
+
+Each finding of the plan's design reviews (DR-1 to DR-26) and of the second review of the
+plan (R2-1 to R2-4) is listed with its failing case, its severity, the fix or the reason
+for none, and the test or run that covers it. Runs named ``signoff sim`` or ``signoff run``
+are on the schematic (xschem leaves with junction areas and estimated wire loads). Nothing
+is drawn or extracted yet. The state is one of these words.
+
+* **fixed**: the named test or run shows the case handled.
+* **partly**: what is still missing is stated, and it stands in signoff/pending.
+* **open**: nothing covers it yet; it stands in signoff/pending.
+
+Severity is high where the case breaks a row or the column's function, and medium where it
+makes a figure wrong or unsupported without breaking the circuit.
+
+1. Plan review, ordinary operation
+==================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 32 26 6
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - DR-1
+     - SAE reached the latch at 30-150 mV of bitline split, not 30 mV
+     - high
+     - The column bench finds each read's SAE launch for its sample and corner, checks
+       29-31 mV at SAE in the run with the logic and fails otherwise
+     - column bench (split_min_mv, split_max_mv, read_ok)
+     - fixed
+   * - DR-2
+     - Inputs of the latch floated during calibration when the array idled or wrote
+     - high
+     - Precharge and equalize on DL/DLB; mostrim_cal owns sae, pch_b, sel_b and we until
+       cal_done; hostile ext_* inputs in the column bench
+     - tests/test_logic.sh; column bench
+     - fixed
+   * - DR-3
+     - The drift bench printed an offset, not a shift
+     - medium
+     - Bisection at 27, -40 and 125 C at the held code; the larger shift is printed
+     - drift bench (offset_shift_mv)
+     - fixed
+   * - DR-4
+     - Residual and model rows judged a copy of the search
+     - high
+     - One decode table read by the RTL, the Tcl search and (later) the model; the column
+       bench prints the logic's code and the cal bench's code on the same sample
+     - tests/test_logic.sh; column bench (code_error_lsb, own row column_code_match)
+     - partly: the model's search is not built
+   * - DR-5
+     - The energy bench left out the drivers' and the restore's energy
+     - medium
+     - SAE and PCH_B drivers on their own supplies; the second of two reads, PCH_B fall to
+       PCH_B fall
+     - energy bench
+     - fixed (the row itself is missed: doc/notes/energy.md)
+
+2. Plan review, limits and mode changes
+=======================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 32 26 6
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - DR-6
+     - An exact tie never resolves
+     - high
+     - Ends checked first, first probe at +0.05 mV, three-state decisions; an unresolved
+       decision reads SA_Q = SA_QB = 0, which the logic reads as 0
+     - tests/test_lib.tcl (bisect_zero_offset_no_fake_flip); column bench on the nominal die
+     - fixed
+   * - DR-7
+     - A decision sampled at the edge that erases it
+     - high
+     - Output latch of kit gates that holds across the sampling edge; margin printed
+     - column bench (latch_margin_ns, own row latch_hold_margin)
+     - fixed
+   * - DR-8
+     - The pull-down pair used the whole raw-offset budget
+     - high
+     - Pull-downs 4/0.5 um, PMOS pair 2/0.5 um
+     - cal bench (raw_offset_*)
+     - fixed
+   * - DR-9
+     - The trim unit was 10-60 times too strong and loaded the latch
+     - high
+     - Binary legs chosen by the trim study (doc/notes/trim-study.md)
+     - trim bench
+     - see DR-25
+   * - DR-10
+     - The search truncated, so the residual could not reach its target
+     - high
+     - Half leg opposite the correction during the magnitude search
+     - tests/test_logic.sh (rounding on synthetic latches); cal bench
+     - fixed
+   * - DR-11
+     - The latch saw a few mV when the bitline reached 30 mV
+     - high
+     - S-SB at the first 30 mV split printed; read current, mux and pass sized on a grid
+       (DR-18)
+     - column bench (ssb_min_mv); doc/notes/read-grid.md
+     - see DR-18
+   * - DR-12
+     - CI's compute was over budget
+     - high
+     - See DR-23
+     - doc/notes/run-costs.md
+     - see DR-23
+
+3. Second round: the first whole column
+=======================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 32 26 6
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - DR-13
+     - The latch remembered its last decision: a 16 mV window at tt sample 2
+     - high
+     - STATE_DR13
+     - cal bench (memory_mv, own row decision_memory); trim bench (memory_max_mv, own row
+       trim_memory); doc/notes/trim-study.md
+     - STATE_DR13_S
+   * - DR-14
+     - Offset benches decided from an operating point and read the amplifier, not the
+       output latch
+     - high
+     - Every offset decided in a 100 MHz train read from the output latch, after a decision
+       before it (benches/lib/decide.tcl; doc/notes/decision-engine.md)
+     - tests/test_benches.tcl (transistor cases); cal, trim and drift benches
+     - fixed
+   * - DR-15
+     - One seed drew different circuits in different benches
+     - high
+     - The column places its sense core first and every deck places the column or the
+       sense core first
+     - tests/test_seed.tcl (first instances of the decide, column, delay and energy decks;
+       equal draws of seven sense-core devices in two decks)
+     - fixed
+   * - DR-16
+     - An unresolved decision repeated the one before
+     - medium
+     - Output latch of two set-clear latches, set only by a parted Q/QB, cleared after SAE
+       falls (doc/notes/output-latch.md); the RTL and the Tcl search read both low as 0
+     - tests/test_logic.sh (unresolved decisions on synthetic latches); column bench on
+       the nominal die (ties read as 0)
+     - fixed
+   * - DR-17
+     - Energy three times the limit through sizing
+     - high
+     - Lean pass (2.5 um), buf_2 on SAE, buf_1 on PCH_B (doc/notes/read-grid.md)
+     - energy bench
+     - STATE_ENERGY
+   * - DR-18
+     - Transfer and energy pulled the pass width apart
+     - high
+     - Cell read current budgeted by a 2.0 um access device (25 uA at tt); pass, mux and
+       access length chosen on a measured grid at tt and ss_cold
+     - doc/notes/read-grid.md (benches/study/grid.sh); column bench (ssb_min_mv)
+     - STATE_DR18
+   * - DR-19
+     - The delay bench read one value from rest
+     - medium
+     - Reads of opposite value back to back at 30 mV
+     - delay bench (delay_pos_ns, delay_neg_ns)
+     - fixed
+   * - DR-20
+     - The revised energy lines could not all hold
+     - high
+     - Budget rebuilt from a measured latch cycle (doc/notes/read-grid.md, section 5)
+     - energy bench
+     - STATE_ENERGY
+   * - DR-21
+     - A trim weighted by DC strength spreads too far over corners
+     - high
+     - Not taken; see DR-25
+     - doc/notes/trim-study.md
+     - fixed
+   * - DR-22
+     - The unresolved band at ss_cold broke the step and would hide the memory
+     - high
+     - Both band edges bisected, the flip at the band's centre, the width printed
+     - tests/test_lib.tcl (bisect_unresolved_band); cal bench (band_mv), trim bench
+       (band_max_mv)
+     - fixed
+   * - DR-23
+     - The bench method and the CPU budget could not hold
+     - high
+     - A sample's probes chained in one transient; temperature checked in every transient
+       and resume; fewer equations where a decision is taken (sense core only)
+     - tests/test_benches.tcl (transistors_temperature_guard); doc/notes/run-costs.md
+     - STATE_DR23
+   * - DR-24
+     - Wire loads were light, kit gates had no junction areas, pending reasons untrue
+     - medium
+     - Wire loads from a metal-2 pitch (BL 8 fF, DL 3 fF, S 4 fF); kit gates of the benches'
+       own decks extracted from the kit's layout (make kitcells); pending reasons from runs
+     - cells/gen_column.tcl; benches/lib/kitcells.tcl
+     - partly: the delay and energy decks take the kit gates as signoff supplies them,
+       without junction areas
+   * - DR-25
+     - Resetting every trim node to VDD removed the memory but broke the trim
+     - high
+     - STATE_DR25
+     - doc/notes/trim-study.md; trim bench
+     - STATE_DR25_S
+   * - DR-26
+     - Three more leg constructions failed on the nominal die
+     - medium
+     - Input to the trim study; none repeated without a change
+     - doc/notes/trim-study.md
+     - fixed
+
+4. Second review of the plan
+============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 32 26 6
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R2-1
+     - In calibration SAE rose on the edge that changes the code
+     - high
+     - SAE high in the second half of the decision cycle; the code changes at the rising
+       edge
+     - tests/test_logic.sh; column bench (latch_margin_ns)
+     - fixed
+   * - R2-2
+     - The column bench only read back the value just written
+     - high
+     - Opposite data to rows 0 and 1 of both columns, all four read, two right after a write
+       of the opposite value
+     - column bench (read_ok)
+     - fixed
+   * - R2-3
+     - "WL falls with SAE" was ambiguous and decides the energy
+     - medium
+     - Row driver: kit NOR of the row select and SAE through a kit buf_1
+     - column bench (wl_overlap_max_ps, own row wl_sae_overlap)
+     - fixed
+   * - R2-4
+     - A code found at one supply is held at another
+     - medium
+     - The drift bench searches at each supply end and bisects at the other
+     - drift bench (own row supply_shift)
+     - partly: the model's read-failure estimate waits for the model

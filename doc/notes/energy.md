@@ -31,3 +31,12 @@ read's transfer (S-SB) and the trim's binary weights that other rows need. The c
 design measures 891 fJ. The row stays in signoff/pending. Reaching 300 fJ needs a sense
 amplifier whose regenerating nodes are not its input nodes (S/SB of 35 fF or less) and a
 lower-charge pass, which is a change of the plan's topology.
+
+**Lean sizes (measured).** With the bit cell's 0.42/2.0 access device, a 16 um mux, 0.42 um
+bitline precharge and 1.0 um DL precharge (read-grid.md), a buf_2 on SAE and a buf_1 on PCH_B,
+and SAE launched at the first 30 mV split by the bench itself, the energy bench gave 900.1 fJ
+with the sense amplifier of commit 75d1cec (`signoff sim signoff/mostrim.toml energy --corner
+tt`, schematic): 627.5 fJ of column, 242.6 fJ of SAE driver, 30.0 fJ of PCH_B driver. With a
+2.5 um pass PMOS in a private copy of that sense amplifier it gave 734.1 fJ
+(benches/study/energy_split.sh, schematic), of which the latch's cycle is 454 fJ and the output
+latch 122 fJ. The row stays in signoff/pending.
