@@ -21,7 +21,7 @@ cells/mostrim_column.spice: cells/gen_column.tcl
 
 # Kit gates of the benches' own decks, as Magic extracts the kit's layout (junction areas
 # and wiring); signoff extract writes build/extracted/CELL.spice.
-KITCELLS := buf_1 buf_2 buf_4 nor2_4 nand2_1 nand3_1 inv_1 or2_1 dlygate4sd3_1
+KITCELLS := buf_1 buf_2 buf_4 nor2_4 nand2_1 nand3_1 inv_1 or2_1 dlygate4sd1_1
 kitcells:
 	signoff extract signoff/mostrim.toml $(KITCELLS:%=sky130_fd_sc_hd__%)
 

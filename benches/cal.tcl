@@ -26,7 +26,7 @@ proc run {} {
     set raw [::mostrim::decide::near $s [::mostrim::sar::code_to_legs 0] $guess -below 4 -above 4]
 
     # residual at the code found, after a forced 1 and after a forced 0
-    set mem [::mostrim::decide::memory $s [::mostrim::sar::code_to_legs $code] 0.0 -below 1.5 -above 1.5]
+    set mem [::mostrim::decide::memory $s [::mostrim::sar::code_to_legs $code] 0.0 -below 1.2 -above 1.2]
 
     set n [::mostrim::decide::count $s]
     set cycles [::mostrim::decide::cycles $s]

@@ -40,7 +40,7 @@ set code_bits {tl4 tl3 tl2 tl1 tl0 tr4 tr3 tr2 tr1 tr0 hl hr}
 set shown     {sign mag4 mag3 mag2 mag1 mag0 cal_done}
 set kit {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__nor2_4
     sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__or2_1
-    sky130_fd_sc_hd__dlygate4sd3_1}
+    sky130_fd_sc_hd__dlygate4sd1_1}
 
 proc pwl {init changes {e {}}} {
     global vdd edge

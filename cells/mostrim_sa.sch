@@ -17,9 +17,9 @@ C {devices/iopin.sym} -360 -240 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} -360 -200 0 0 {name=p10 lab=VSS}
 T {input pass} -40 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MPIN1
-W=2
+W=2.5
 L=0.15
-nf=1
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -29,9 +29,9 @@ C {devices/lab_pin.sym} 20 -90 0 1 {name=l2 lab=DL}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=S}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l4 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MPIN2
-W=2
+W=2.5
 L=0.15
-nf=1
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -40,9 +40,8 @@ C {devices/lab_pin.sym} -20 100 0 0 {name=l5 lab=SAE}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l6 lab=DLB}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l7 lab=SB}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l8 lab=VDD}
-T {WORKING VALUE 2/0.15: the pass width
-is set from the read transfer
-(S-SB lag against the SAE load)} -60 160 0 0 0.2 0.2 {}
+T {2.5/0.15 in 2 fingers: the widest pass that keeps SAE
+within 20 fF, chosen on the read-transfer grid} -60 160 0 0 0.2 0.2 {}
 T {latch} 440 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 -240 0 0 {name=MP1
 W=2.0
@@ -125,6 +124,9 @@ C {devices/lab_pin.sym} 740 130 0 1 {name=l30 lab=VDD}
 C {devices/lab_pin.sym} 740 190 0 1 {name=l31 lab=TAIL}
 C {devices/lab_pin.sym} 740 160 0 1 {name=l32 lab=VDD}
 T {tail enable and reset} 440 100 0 0 0.3 0.3 {}
+T {MNTAIL 4.0/0.15: as wide as one pull-down.
+16/0.15 narrows the trim's spread over
+corners to 1.37x, but puts 28 fF on SAE} 420 340 0 0 0.2 0.2 {}
 T {MPTAILR holds TAIL at VDD while SAE is low,
 so every decision starts from one level and the
 pull-downs carry no current then; it also helps

@@ -26,6 +26,7 @@ L 4 -120 220 -100 220 {}
 L 4 -120 260 -100 260 {}
 L 4 -120 300 -100 300 {}
 L 4 -120 340 -100 340 {}
+L 4 -120 -140 -100 -140 {}
 L 4 0 380 0 400 {}
 L 4 0 -160 0 -140 {}
 B 5 117.5 -102.5 122.5 -97.5 {name=S dir=inout}
@@ -43,6 +44,7 @@ B 5 -122.5 217.5 -117.5 222.5 {name=TR1 dir=in}
 B 5 -122.5 257.5 -117.5 262.5 {name=TR0 dir=in}
 B 5 -122.5 297.5 -117.5 302.5 {name=HL dir=in}
 B 5 -122.5 337.5 -117.5 342.5 {name=HR dir=in}
+B 5 -122.5 -142.5 -117.5 -137.5 {name=SAE dir=in}
 B 5 -2.5 397.5 2.5 402.5 {name=VSS dir=inout}
 B 5 -2.5 -162.5 2.5 -157.5 {name=VDD dir=inout}
 T {S} 95 -107 0 1 0.2 0.2 {}
@@ -60,6 +62,7 @@ T {TR1} -95 213 0 0 0.2 0.2 {}
 T {TR0} -95 253 0 0 0.2 0.2 {}
 T {HL} -95 293 0 0 0.2 0.2 {}
 T {HR} -95 333 0 0 0.2 0.2 {}
+T {SAE} -95 -147 0 0 0.2 0.2 {}
 T {VSS} 5 360 0 0 0.2 0.2 {}
 T {@symname} 0 -130 0 0 0.2 0.2 {hcenter=true}
 T {@name} 105 -160 0 0 0.2 0.2 {}

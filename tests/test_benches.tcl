@@ -259,13 +259,13 @@ check::case transistors_errors {
     set o [open $h w]; puts $o ".temp 27"; close $o
     check::fails {::mostrim::decide::open [file join $::scratch bad] -header $h -netlist $::net} "*no .param vdd*"
 }
-# One mismatch sample (seed 1): the search drives the code against the raw offset and
+# One mismatch sample (seed 1, raw offset beyond half an LSB): the search drives the code against the raw offset and
 # leaves a residual within about half an LSB (the first leg's weight is about 2 mV at tt).
 check::case transistors_sar_sample {
     write_inputs 1
     set s [::mostrim::decide::open [file join $::scratch sample] -header $::hdr -netlist $::net]
     set raw [dict get [::mostrim::decide::near $s [::mostrim::sar::code_to_legs 0] 0.0 -below 8 -above 8] offset_mv]
-    check::that {abs($raw) > 2.0} "seed 1 has a raw offset of a few mV ($raw)"
+    check::that {abs($raw) > 1.2} "seed 1 has a raw offset beyond half an LSB ($raw)"
     set cal [::mostrim::decide::sar $s]
     set code [dict get $cal code]
     check::that {$code != 0 && ($code > 0) == ($raw < 0)} "code $code against raw $raw mV"

@@ -63,16 +63,14 @@ EOF
   ;;
   mostrim_sa) cat <<'EOF'
 DL DLB SAE Q QB S SB TAIL VDD VSS
-MPSAE pfet SAEB SAE VDD VDD
-MNSAE nfet SAEB SAE VSS VSS
 MPIN1 pfet S SAE DL VDD
 MPIN2 pfet SB SAE DLB VDD
-MPTOP pfet TOP SAEB VDD VDD
-MP1 pfet S SB TOP VDD
-MP2 pfet SB S TOP VDD
+MP1 pfet S SB VDD VDD
+MP2 pfet SB S VDD VDD
 MN1 nfet S SB TAIL VSS
 MN2 nfet SB S TAIL VSS
 MNTAIL nfet TAIL SAE VSS VSS
+MPTAILR pfet TAIL SAE VDD VDD
 MPQ pfet Q S VDD VDD
 MNQ nfet Q S VSS VSS
 MPQB pfet QB SB VDD VDD
@@ -80,17 +78,24 @@ MNQB nfet QB SB VSS VSS
 EOF
   ;;
   mostrim_trim)
-    echo "S SB TAIL TL4 TL3 TL2 TL1 TL0 TR4 TR3 TR2 TR1 TR0 HL HR VSS VDD"
+    echo "S SB TAIL TL4 TL3 TL2 TL1 TL0 TR4 TR3 TR2 TR1 TR0 HL HR SAE VSS VDD"
+    echo "MPSAEB pfet SAEB SAE VDD VDD"
+    echo "MNSAEB nfet SAEB SAE VSS VSS"
     for k in 4 3 2 1 0 H; do
       for s in L R; do
         c=T$s$k; [ $k = H ] && c=H$s
-        d=S g=SB; [ $s = R ] && d=SB g=S
-        echo "MN${s}S$c nfet $d $g N$s$c VSS"
-        echo "MN${s}W$c nfet N$s$c G$s$c TAIL VSS"
-        echo "MP${s}A$c pfet M$s$c $c VDD VDD"
-        echo "MN${s}A$c nfet M$s$c $c VSS VSS"
-        echo "MP${s}B$c pfet G$s$c M$s$c VDD VDD"
-        echo "MN${s}B$c nfet G$s$c M$s$c VSS VSS"
+        own=S opp=SB; [ $s = R ] && own=SB opp=S
+        echo "MN${s}G$c nfet $c SAEB H$s$c VSS"
+        echo "MP${s}G$c pfet $c SAE H$s$c VDD"
+        echo "MP${s}A$c pfet M$s$c H$s$c VDD VDD"
+        echo "MN${s}A$c nfet M$s$c H$s$c VSS VSS"
+        echo "MP${s}B$c pfet N$s$c M$s$c VDD VDD"
+        echo "MN${s}B$c nfet N$s$c M$s$c VSS VSS"
+        echo "MN${s}C$c nfet M$s$c $opp M$s$c VSS"
+        case $k in
+        4|3) echo "MN${s}F$c nfet N$s$c $own N$s$c VSS" ;;
+        *)   echo "MN${s}E$c nfet N$s$c $opp N$s$c VSS" ;;
+        esac
       done
     done
   ;;
@@ -195,24 +200,32 @@ for leaf in $LEAVES; do
       [ "$(d $1 W)/$(d $1 L)" = "$(d $2 W)/$(d $2 L)" ] || why="$why $1 and $2 unmatched;"
     done ;;
   mostrim_trim)
-    # cells/gen_trim.tcl: switch W = 0.84 x 2^k x 0.97^k (half leg 0.42), one common L;
-    # short W = max(0.42, W/2); driver P = max(0.42, W/2), N = max(0.42, W/4); banks equal
-    l0=$(d MNLWTL0 L)
+    # cells/gen_trim.tcl: L 0.15 on every capacitor; bits 4 and 3 swap equal capacitors;
+    # the smaller legs are 0.42 + w on against 0.42 off; banks equal
     for k in 4 3 2 1 0 H; do
-      for s in L R; do
-        c=T$s$k; [ $k = H ] && c=H$s
-        ws=$(d MN${s}W$c W); ls=$(d MN${s}W$c L)
-        [ "$ls" = "$l0" ] || why="$why MN${s}W$c L=$ls, not the common $l0;"
-        want=$([ $k = H ] && echo 0.42 || awk -v k=$k 'BEGIN { printf "%g", int(0.84 * 2^k * 0.97^k * 100 + 0.5) / 100 }')
-        holds "$ws $want" "a[1] > a[2] * (1 - 1e-6) && a[1] < a[2] * (1 + 1e-6)" || why="$why MN${s}W$c W=$ws, not $want;"
-        for pair in "MN${s}S$c 2" "MP${s}B$c 2" "MN${s}B$c 4"; do
-          set -- $pair
-          holds "$(d $1 W) $ws $2" "(m = (a[2] / a[3] > 0.42) ? a[2] / a[3] : 0.42) && a[1] > m - 0.006 && a[1] < m + 0.006" ||
-            why="$why $1 W=$(d $1 W), not max(0.42, $ws / $2);"
-        done
-        [ "$(d MN${s}S$c L)" = "0.15" ] || why="$why MN${s}S$c L is not 0.15;"
+      c=TL$k; [ $k = H ] && c=HL
+      r=TR$k; [ $k = H ] && r=HR
+      case $k in 4|3) x=F ;; *) x=E ;; esac
+      for m in MNLC$c MNL$x$c; do
+        [ "$(d $m L)" = "0.15" ] || why="$why $m L is not 0.15;"
       done
-    done ;;
+      [ "$(d MNLC$c W)" = "$(d MNRC$r W)" ] || why="$why MNLC$c and MNRC$r unmatched;"
+      [ "$(d MNL$x$c W)" = "$(d MNR$x$r W)" ] || why="$why MNL$x$c and MNR$x$r unmatched;"
+      case $k in
+      4|3) [ "$(d MNLC$c W)" = "$(d MNLF$c W)" ] || why="$why bit $k swaps unequal capacitors;" ;;
+      *) [ "$(d MNLE$c W)" = "0.42" ] || why="$why MNLE$c is not the 0.42 reference;"
+         holds "$(d MNLC$c W)" "a[1] > 0.42" || why="$why MNLC$c is no larger than its reference;" ;;
+      esac
+    done
+    # binary order: each bit's net width larger than the next (a swap counts twice)
+    net4=$(awk -v w="$(d MNLCTL4 W)" 'BEGIN { print 2 * w }')
+    net3=$(awk -v w="$(d MNLCTL3 W)" 'BEGIN { print 2 * w }')
+    net2=$(awk -v w="$(d MNLCTL2 W)" 'BEGIN { print w - 0.42 }')
+    net1=$(awk -v w="$(d MNLCTL1 W)" 'BEGIN { print w - 0.42 }')
+    net0=$(awk -v w="$(d MNLCTL0 W)" 'BEGIN { print w - 0.42 }')
+    holds "$net4 $net3 $net2 $net1 $net0" "a[1] > a[2] && a[2] > a[3] && a[3] > a[4] && a[4] > a[5] && a[5] > 0" ||
+      why="$why bit weights not in order: $net4 $net3 $net2 $net1 $net0;"
+    ;;
   esac
   [ -z "$why" ] && ok "sizes_$leaf" || bad "sizes_$leaf" "$why"
 

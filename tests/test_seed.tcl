@@ -34,7 +34,7 @@ foreach cell {mostrim_bitcell mostrim_pchmux mostrim_wdrv mostrim_sa mostrim_tri
 close $o
 set kit [::mostrim::kitcells::write {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4
     sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__inv_1
-    sky130_fd_sc_hd__or2_1 sky130_fd_sc_hd__dlygate4sd3_1} [file join $scratch kit.spice]]
+    sky130_fd_sc_hd__or2_1 sky130_fd_sc_hd__dlygate4sd1_1} [file join $scratch kit.spice]]
 set h5 [header [file join $scratch h5.spice] 5]
 set h6 [header [file join $scratch h6.spice] 6]
 file mkdir [file join $scratch spice]
@@ -59,7 +59,7 @@ proc first_instance {text} {
 # instance placed: PREFIX is the path of mostrim_sense in that instance.
 proc draws {name header line prefix} {
     global scratch net kit root
-    set devices {xsa.xmn1 xsa.xmn2 xsa.xmp1 xsa.xmpin1 xtr.xmnlwtl4 xtr.xmnrstr0 xpm.xmpsbl0}
+    set devices {xsa.xmn1 xsa.xmn2 xsa.xmp1 xsa.xmpin1 xtr.xmnlctl4 xtr.xmnrctr0 xpm.xmpsbl0}
     set d "* draws\n.include $header\n.include $net\n.include $root/cells/mostrim_column.spice\n.include $kit\n"
     append d "$line\nVDD vdd 0 1.8\n.control\nop\n"
     foreach dev $devices {

@@ -35,7 +35,6 @@ namespace eval ::mostrim::decide {
     variable c_bitline 16f
     # a forced decision before a probe: the bisection's ends
     variable force_mv 200.0
-    variable extra_save ""
 }
 unset _here
 
@@ -53,7 +52,7 @@ proc ::mostrim::decide::deck {path header netlist reltol} {
     variable edge
     set kit [::mostrim::kitcells::write {sky130_fd_sc_hd__buf_4
         sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__inv_1
-        sky130_fd_sc_hd__or2_1 sky130_fd_sc_hd__dlygate4sd3_1} \
+        sky130_fd_sc_hd__or2_1 sky130_fd_sc_hd__dlygate4sd1_1} \
         [file join [file dirname $path] kitcells.spice]]
     set t "* Mostrim offset decisions (written by benches/lib/decide.tcl)\n"
     append t ".include $header\n.include $netlist\n"
@@ -81,8 +80,8 @@ proc ::mostrim::decide::deck {path header netlist reltol} {
     append t "Vsl sl 0 dc {vdd}\nRsl sl bl0 $r_split\n"
     append t "Vslb slb 0 dc {vdd}\nRslb slb blb0 $r_split\n"
 
-    # reltol 1e-5 keeps the solver's error on a flip under 0.1 mV
-    append t ".options noinit reltol=$reltol klu\n.save v(sa_q) v(sa_qb) $::mostrim::decide::extra_save\n.end\n"
+    # reltol 1e-4: flips at codes 0 and 31 within 0.13 mV of reltol 1e-5's (tt, sample 7)
+    append t ".options noinit reltol=$reltol klu\n.save v(sa_q) v(sa_qb)\n.end\n"
     set f [::open $path w]; puts -nonewline $f $t; ::close $f
     return $path
 }
@@ -92,7 +91,7 @@ proc ::mostrim::decide::deck {path header netlist reltol} {
 proc ::mostrim::decide::open {dir args} {
     variable state
     variable bits
-    set o [dict create -header "" -netlist "" -timeout 120000 -reltol 1e-5]
+    set o [dict create -header "" -netlist "" -timeout 120000 -reltol 1e-4]
     if {[llength $args] % 2} { error "decide::open: option without a value" }
     foreach {k v} $args {
         if {![dict exists $o $k]} { error "decide::open: unknown option \"$k\"" }

@@ -9,9 +9,9 @@ set root [file dirname [file dirname $here]]
 source [file join $root benches lib decide.tcl]
 
 # ---- engine workaround
-# The kit's dlygate4sd3_1 in the output latch stops every transient at ss -40 C (its
-# pfet_01v8_hvt bin fails BSIM4's parameter check: Dsub, Pclm negative). Each deck here
-# includes a copy of the column netlist with dlygate4sd1_1 in its place.
+# The kit's dlygate4sd3_1 stops every transient at ss -40 C (its pfet_01v8_hvt bin fails
+# BSIM4's parameter check: Dsub, Pclm negative). While the column netlist still holds it,
+# each deck here includes a copy of that netlist with dlygate4sd1_1 in its place.
 
 proc column_copy {dir} {
     global root
@@ -38,6 +38,8 @@ rename ::mostrim::decide::deck ::mostrim::decide::deck_engine
 proc ::mostrim::decide::deck {path header netlist reltol} {
     variable root
     ::mostrim::decide::deck_engine $path $header $netlist $reltol
+    set f [::open [file join $root cells mostrim_column.spice] r]; set c [read $f]; ::close $f
+    if {[string first dlygate4sd3_1 $c] < 0} { return $path }
     set dir [file dirname $path]
     set column [::column_copy $dir]
     set f [::open $path r]; set t [read $f]; ::close $f
@@ -457,9 +459,13 @@ proc deck_files {name corner dir} {
     } else {
         leaves $name $netlist
     }
-    set kit [::mostrim::kitcells::write {sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__nand2_1
-        sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__or2_1} \
-        [file join $dir kitcells.spice]]
+    set cells {sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nand3_1
+        sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__or2_1}
+    if {![catch {::mostrim::kitcells::write [concat $cells sky130_fd_sc_hd__dlygate4sd1_1] \
+            [file join $dir kitcells.spice]} kit]} {
+        return [list [header $corner [file join $dir header.spice]] $netlist $kit]
+    }
+    set kit [::mostrim::kitcells::write $cells [file join $dir kitcells.spice]]
     set delay [kit_delay [file join $dir kitdelay.spice]]
     list [header $corner [file join $dir header.spice]] $netlist "$kit\n.include $delay"
 }

@@ -5,7 +5,7 @@ was high (design review DR-16). With Q and QB both low at the sampling edge it k
 last state, so an unresolved decision read as the decision before.
 
 **First fix, failed.** Two independent set-clear latches (SA_Q set by Q, SA_QB by QB, both
-cleared once SAE has been low for a kit dlygate4sd3_1) left both outputs high on a probe of
+cleared once SAE has been low for a kit dlygate4sd1_1) left both outputs high on a probe of
 -20 mV (tt, first-cut sense core, train of benches/lib/decide.tcl). S and SB fall together
 before they part, and a slow decision took Q and QB both over the NAND's threshold.
 

@@ -38,7 +38,7 @@ The sense amplifier was changed as follows.
 |---|---|---|---|
 | MPIN1, MPIN2 | 24/0.15, 4 fingers | 2/0.15, 1 finger | working value until the read-transfer grid sets it |
 | MP1, MP2 sources | TOP, from MPTOP | VDD | S and SB sit at VDD while SAE is low, so the pair is off then |
-| MPTOP, MPSAE, MNSAE | top enable and its inverter | removed | a reset and late top enable drew 16 fJ a cycle more |
+| MPTOP, MPSAE, MNSAE | top enable and its inverter | removed | a reset TOP with a late enable drew 16 fJ a cycle more, and 7 fJ more in the SAE buffer (run top_late against top_vdd) |
 | MPTAILR | none | 0.42/0.15 from VDD, gate SAE | TAIL starts every decision at VDD |
 | MN1, MN2, MNTAIL, output inverters | | unchanged | |
 
@@ -56,8 +56,9 @@ All figures come from the schematic, nominal die, with benches/study/trim_study.
     tclsh benches/study/trim_study.tcl offsets CANDIDATE CORNER RUN CODES RELTOL
     tclsh benches/study/trim_study.tcl cost    CANDIDATE CORNER RUN RELTOL
 
-CANDIDATE schematic is the committed xschem leaves (netlisted by `make netlists`). Other
-candidates are typed by the script with the same device lines and junction areas.
+CANDIDATE schematic is the committed xschem leaves, netlisted by `make netlists` (or into
+the folder that TRIM_STUDY_NETLISTS names). Other candidates are typed by the script with
+the same device lines and junction areas, and cap8 is typed equal to the schematic.
 TRIM_STUDY_PCHMUX names the mostrim_pchmux netlist that was used. The runs took a snapshot
 of it, with 8/0.15 mux devices in 2 fingers.
 
@@ -84,10 +85,11 @@ The figures are defined as follows.
   from 0 to VDD. The node's wire load is included. S and SB are measured in the precharge
   state. SAE is measured with S and SB held at VDD.
 
-The kit's dlygate4sd3_1 in the output latch stops every transient at ss -40 C, because
-its pfet_01v8_hvt bin fails BSIM4's parameter check (Dsub and Pclm negative). This
-happens in the extracted view too. The study decks use dlygate4sd1_1 in its place at
-every corner.
+The kit's dlygate4sd3_1, then in the output latch, stops every transient at ss -40 C,
+because its pfet_01v8_hvt bin fails BSIM4's parameter check (Dsub and Pclm negative). This
+happens in the extracted view too. The runs in this note put dlygate4sd1_1 from the kit's
+SPICE library in its place at every corner. The script does so only while the column
+netlist still holds dlygate4sd3_1.
 
 ## 3. Figures of the chosen trim
 
@@ -155,10 +157,10 @@ switch's gate, so that it is on while the leg is disabled.
 | memory (mV), runs hold_CORNER, reltol 1e-4 | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 |---|---|---|---|---|---|
 | code 0 | 2.56 | 4.20 | 1.79 | 4.15 | 1.51 |
-| code 1 | 2.60 | 4.28 | 1.84 | 4.03 | pending |
-| code 8 | 0.56 | 1.45 | 0.28 | 0.94 | pending |
-| code 16 | 14.9 | 48.7 | 5.44 | 13.1 | pending |
-| code 31 | 153 | beyond 200 mV | 32.0 | pending | pending |
+| code 1 | 2.60 | 4.28 | 1.84 | 4.03 | 1.50 |
+| code 8 | 0.56 | 1.45 | 0.28 | 0.94 | 0.80 |
+| code 16 | 14.9 | 48.7 | 5.44 | 13.1 | 18.9 |
+| code 31 | 153 | beyond 200 mV | 32.0 | 59.4 | beyond 200 mV |
 
 The holder fights the short device while its side is low, which costs 391 fJ a cycle
 in the sense amplifier and trim at code 0 (run el_hold_tt). A 0.42/4 holder still
@@ -170,8 +172,8 @@ the first cut's.
 The short device's gate is passed from SB by a transmission gate when the leg is enabled
 and pulled to VSS when it is disabled. The 2.8 um device's gate is tied to VDD. All twelve
 long devices are then on and hang about 1.1 pF of channel on TAIL (750 fF seen from S,
-run el_gate_tt). Both ends of the bisection (+-200 mV) read 0 at code 0, at every corner
-measured (runs gate_tt, gate_ss_cold, gate_ff_hot). No offset could be taken.
+run el_gate_tt). Both ends of the bisection (+-200 mV) read 0 at code 0 at all five
+corners (runs gate_CORNER), so no offset could be taken.
 
 ### 4.4 (c) Switch gate biased from a replica of the pull-down
 
@@ -194,23 +196,23 @@ minimum size, which shows how each kind of leg follows the corners.
 
 | candidate, code (runs NAME_CORNER) | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 |---|---|---|---|---|---|
-| cap(w_unit=0.42,diff=0): NMOS capacitor 0.42/0.15, channel from an inverter, code 1 | pending | pending | pending | pending | pending |
-| pcap: PMOS capacitor 0.42/0.15, channel on the code pin, code 1 | pending | pending | pending | pending | pending |
-| ncapg: NMOS gate on the code pin, source and drain on the node, code 1 | pending | pending | pending | pending | pending |
+| capmin (cap(w_unit=0.42,diff=0)): NMOS capacitor 0.42/0.15, channel from an inverter, code 1 (mV) | 5.37 | 3.90 | 6.15 | 4.39 | 5.95 |
+| pcap: PMOS capacitor 0.42/0.15, channel on the code pin, code 1 (mV) | 1.47 | 0.20 | 3.81 | 2.93 | 0.59 |
+| ncapg: NMOS gate on the code pin, source and drain on the node, code 1 (mV) | 0.49 | 0.00 | 1.66 | 0.29 | 0.98 |
 
-The NMOS capacitor with its channel at VSS follows the corners best. The PMOS capacitor
-forms a channel only once the node has fallen by |Vtp|, and its weight follows the
-temperature. The gate-on-code device forms a channel only once the node has fallen by
-Vtn.
+The NMOS capacitor with its channel at VSS follows the corners best (1.58x from ss_cold
+to ff_hot). The PMOS capacitor forms a channel only once the node has fallen by |Vtp|,
+and its weight spreads 19x. The gate-on-code device forms a channel only once the node
+has fallen by Vtn, and it has no weight at ss_cold.
 
 The capacitor trim went through the attempts below. Each one is measured in full by its
 own runs.
 
 | attempt | construction | tt | ss_cold | finding |
 |---|---|---|---|---|
-| cap (runs cap_CORNER) | small legs as 0.42 + w on the opposite node less 0.42 on the own node; large legs single; latch with TOP reset and late top | memory 0.14 mV; 15 -> 16 step 0.6 mV | pending | plain large legs are weaker a micron than small ones (edges) |
-| cap4 (runs cap4/sch_fig_tt, sch_sweep_tt) | large legs swap; small legs as in cap | step 4.21 mV at 23 -> 24 | | a small leg loses half its weight when bit 4 is on, because it rests on a difference across S and SB |
-| cap7 (runs cap7/fig_tt, cap7/sweep_tt) | small legs as a difference on one node | step 3.28 mV at -24 -> -23, LSB 2.29 mV | range 52.4 mV | bit 3 too strong against bits 0..2 when bit 4 is on |
+| cap (runs cap_CORNER, reltol 1e-4) | small legs as 0.42 + w on the opposite node less 0.42 on the own node, large legs single, latch with a reset TOP and a late top enable | memory 0.19 mV, code 31 at 60.9 mV | memory 0.12 mV, code 31 at 44.5 mV | memory 0.19 mV at most over the five corners, 1.58x from ss_cold to ff_hot, plain large legs weigh less a micron than the small ones |
+| cap4 (run sch_sweep_tt) | large legs swap, small legs as in cap | step 4.21 mV at 23 -> 24 | | a small leg loses half its weight when bit 4 is on, because it rests on a difference across S and SB |
+| cap7 (runs cap7/fig_tt, cap7/sweep_tt, cap7/fig_ss_cold) | small legs as a difference on one node | step 3.28 mV at -24 -> -23, LSB 2.29 mV | range 52.4 mV | bit 3 too strong against bits 0..2 when bit 4 is on |
 | cap8, committed (section 3) | bit 3 at 0.77 | step 2.79 mV | range 52.2 mV | |
 
 Changing the top of the latch (TOP on VDD against a reset TOP with a late enable) moved the
@@ -219,13 +221,19 @@ capd_ff_hot).
 
 ## 5. Choice
 
-The capacitor trim is chosen. It is the only construction measured without memory
-(0.1 mV at most, at every corner and code), and it is the only one whose trim has no node
-that can float on S or SB. The first-cut legs, the held legs and the gate-switched legs
-keep 1.6 to 137 mV of memory, or do not decide at all. The capacitor trim also has the
-fewest devices (48). S and SB carry 43 fF at code 0 and 45 fF at code 31, where the
-first cut carried 121 and 473 fF (run el_first0_tt). At tt a cycle of the sense amplifier, its trim and the precharge of DL costs
-163 fJ at code 0 and 152 fJ at code 31. The first cut cost 269 and 543 fJ (run el_first0_tt).
+The capacitor trim is chosen. Capacitor legs are the only kind measured without memory
+(0.1 mV at most for the committed sizes, at every corner and code), and the only kind
+with no trim node that can float on S or SB. The first-cut legs and the held legs keep
+1.5 to 186 mV of memory, and the gate-switched legs do not decide at all. The capacitor
+trim also has the fewest devices (48). S and SB carry 43 fF at code 0 and 45 fF at code
+31, where the first cut carried 121 and 473 fF. At tt a cycle of the sense amplifier,
+its trim and the precharge of DL costs 163 fJ at code 0 and 152 fJ at code 31. The first
+cut cost 269 and 543 fJ (run el_first0_tt).
+
+A decision of the sense core costs 0.75 s at reltol 1e-5 and 0.24 s at 1e-3 with these
+leaves, against 0.96 s and 0.35 s with the first cut (runs cost_schematic_RELTOL and
+cost_first0_RELTOL, tt, 33 cycles each, on a machine shared with other runs). In the
+figure runs of section 3 a cycle took 0.52 to 0.66 s at reltol 1e-5.
 
 ## 6. Open items
 
@@ -239,3 +247,15 @@ first cut carried 121 and 473 fF (run el_first0_tt). At tt a cycle of the sense 
   estimate on S and SB went from 1 to 4 fF (cap4 at tt, runs sch_fig_tt and
   sch_sweep_tt). The sizes must be checked again with extracted loads.
 - The pass width is a working value.
+- A stronger tail narrows the spread, as the table below shows (offsets runs, reltol
+  1e-4, committed trim). A 16/0.15 tail also puts 28.2 fF on SAE and 47.8 fF on S and
+  SB (run ld16), so it was not taken here. The steps would still need the carries nearer
+  the LSB (largest step 1.2 to 1.26 LSB at tt and ff_hot).
+
+| MNTAIL (runs), code 31 in mV | ss_cold | tt | ff_hot | ff_hot / ss_cold |
+|---|---|---|---|---|
+| 1.5/0.15 (x_tail15_CORNER) | 44.7 | 60.1 | 75.5 | 1.69 |
+| 4/0.15, committed (fig_CORNER) | 52.2 | 70.7 | 83.4 | 1.60 |
+| 8/0.15 (tail8_CORNER) | 54.8 | 74.3 | 81.9 | 1.50 |
+| 16/0.15 (tail16_CORNER) | 55.4 | 74.3 | 75.8 | 1.37 |
+
