@@ -1,8 +1,6 @@
-# Mostrim: the read path of an SRAM column in SKY130 whose sense amplifier trims its own offset.
-#   make            netlists of the leaves (xschem), the column netlist, the RTL
-#   make test       every test of the project's own code (the README's test command)
-#   make signoff    the sign-off of the column: signoff run on every configuration in signoff/
-#   make bench B=column [C=tt]   one bench at one corner, while designing
+# ---------------------------------------------------------------------------
+# Makefile  build, tests and sign-off of Mostrim
+# ---------------------------------------------------------------------------
 SHELL := /bin/bash
 B ?= column
 C ?= tt
@@ -21,7 +19,7 @@ cells/mostrim_column.spice: cells/gen_column.tcl
 
 # Kit gates of the benches' own decks, as Magic extracts the kit's layout (junction areas
 # and wiring); signoff extract writes build/extracted/CELL.spice.
-KITCELLS := buf_1 buf_2 buf_4 nor2_4 nand2_1 nand3_1 inv_1 or2_1 dlygate4sd1_1
+KITCELLS := buf_1 buf_2 buf_4 nor2_4 nand2_1 nand3_1 inv_1 dlygate4sd1_1
 kitcells:
 	signoff extract signoff/mostrim.toml $(KITCELLS:%=sky130_fd_sc_hd__%)
 

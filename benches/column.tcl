@@ -39,7 +39,7 @@ set ops {
 set code_bits {tl4 tl3 tl2 tl1 tl0 tr4 tr3 tr2 tr1 tr0 hl hr}
 set shown     {sign mag4 mag3 mag2 mag1 mag0 cal_done}
 set kit {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__nor2_4
-    sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__or2_1
+    sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__inv_1
     sky130_fd_sc_hd__dlygate4sd1_1}
 
 proc pwl {init changes {e {}}} {
@@ -121,9 +121,11 @@ proc deck {mode rel code hold} {
                 "meas tran twl_$k when v(wl_a$row)=[expr {$vdd / 2}] fall=1 td=${tw}n" \
                 "meas tran ssb_$k find vs$k when $sae" \
                 "meas tran q_$k find v(sa_qb) at=[expr {$tl + 3.0}]n" \
-                "meas tran qn_$k find v(sa_q) at=[expr {$tl + 3.0}]n"
+                "meas tran qn_$k find v(sa_q) at=[expr {$tl + 3.0}]n" \
+                "meas tran qa_$k find v(sa_qb) at=[expr {$tl + 4.0}]n" \
+                "meas tran qan_$k find v(sa_q) at=[expr {$tl + 4.0}]n"
         }
-        set tstop [expr {max($tstop, $tl + 3.5)}]
+        set tstop [expr {max($tstop, $tl + 4.5)}]
         incr k
     }
 
@@ -307,7 +309,7 @@ for {set n 1} {$n <= 5} {incr n} {
 
 # ---- full runs
 # A miss moves each launch by the full run's own error, at most twice.
-for {set k 0} {$k < $nreads} {incr k} { lappend names twl_$k ssb_$k q_$k qn_$k }
+for {set k 0} {$k < $nreads} {incr k} { lappend names twl_$k ssb_$k q_$k qn_$k qa_$k qan_$k }
 lappend names tdone b_sign b_mag4 b_mag3 b_mag2 b_mag1 b_mag0
 for {set pass 1} {$pass <= 3} {incr pass} {
     set fig [simulate run$pass full $rel $cal_code $every $names]
@@ -334,10 +336,13 @@ set smin 1e9; set smax -1e9; set ssbmin 1e9; set ovmax -1e9
 set k 0
 foreach op $ops {
     if {[lindex $op 0] ne "r"} continue
-    # data out as SAE falls: SA_QB the bit read, SA_Q its complement (both low: unresolved)
-    set got  [expr {[dict get $fig q_$k] > $vdd / 2 ? 1 : 0}]
-    set gotn [expr {[dict get $fig qn_$k] > $vdd / 2 ? 1 : 0}]
-    if {$got != [lindex $op 3] || $gotn == $got} { set reads_ok 0 }
+    # data out as SAE falls and 1 ns later, where the array takes it: SA_QB the bit read,
+    # SA_Q its complement (both low: unresolved)
+    foreach {q qn} {q qn qa qan} {
+        set got  [expr {[dict get $fig ${q}_$k] > $vdd / 2 ? 1 : 0}]
+        set gotn [expr {[dict get $fig ${qn}_$k] > $vdd / 2 ? 1 : 0}]
+        if {$got != [lindex $op 3] || $gotn == $got} { set reads_ok 0 }
+    }
     set s [expr {1000 * [dict get $fig split_$k]}]
     set smin   [expr {min($smin, $s)}]
     set smax   [expr {max($smax, $s)}]

@@ -1,23 +1,7 @@
 * Mostrim sense delay: SAE at 50% to Q or QB at 50%, +30 mV and -30 mV, the worse
-*
-* The whole column (cells/mostrim_column.spice), nominal die, trim code 0 (TL, TR, HL, HR low),
-* pair 0 selected, write driver idle, every word line low. Two reads in one transient:
-*   0-2 ns    pch_b low: bitlines, DL/DLB and S/SB precharged and equalized
-*   2 ns      pch_b high; 2.5 ns BLB0's source steps down 30 mV (BL0 - BLB0 = +30 mV, a read of 1)
-*   6 ns      SAE rises (S/SB have settled 3.5 ns); high 3 ns
-*   10-12 ns  pch_b low again, BLB0's source back at VDD; 12 ns pch_b high
-*   12.5 ns   BL0's source steps down 30 mV (-30 mV, a read of 0); 16 ns SAE rises, high 3 ns
-* The split comes from a source through 2 kOhm on each of BL0 and BLB0, one held at VDD and
-* the other lowered, as a bit cell pulls one line of a read down. PCH_B and SAE come through kit
-* buffers with their real edges; SAE also loads the word-line cut-off buffer of the array, whose
-* row drivers (kit NOR, select high) hold rows 0 and 1 low. Q and QB are loaded by the output
-* latch inside the column; its outputs by 2 fF, a flop's D pin.
-* A read of 1 raises QB, a read of 0 raises Q (cells/mostrim_column.spice). A read that resolves
-* the wrong way never raises the measured output, its measure fails and the run fails.
-*
-* Prints: delay_pos_ns, delay_neg_ns (the two reads), sense_delay_ns (the worse), and
-* ssb_pos_mv, ssb_neg_mv: S - SB (read 1) and SB - S (read 0) as SAE at the pin crosses 10% of
-* VDD, before the latch's devices turn on: the split that the latch is given.
+* ---------------------------------------------------------------------------
+* delay.sp  sense delay at 30 mV, reads of both signs
+* ---------------------------------------------------------------------------
 
 .include cells/mostrim_column.spice
 

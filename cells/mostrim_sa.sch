@@ -43,6 +43,59 @@ C {devices/lab_pin.sym} 20 100 0 1 {name=l8 lab=VDD}
 T {2.5/0.15 in 2 fingers: the widest pass that keeps SAE
 within 20 fF, chosen on the read-transfer grid} -60 160 0 0 0.2 0.2 {}
 T {latch} 440 -500 0 0 0.3 0.3 {}
+T {top enable and reset} 440 -640 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 120 -560 0 0 {name=MPSAE
+W=1.0
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 100 -560 0 0 {name=l901 lab=SAE}
+C {devices/lab_pin.sym} 140 -590 0 1 {name=l902 lab=VDD}
+C {devices/lab_pin.sym} 140 -530 0 1 {name=l903 lab=SAEB}
+C {devices/lab_pin.sym} 140 -560 0 1 {name=l904 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 120 -480 0 0 {name=MNSAE
+W=0.5
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 100 -480 0 0 {name=l905 lab=SAE}
+C {devices/lab_pin.sym} 140 -510 0 1 {name=l906 lab=SAEB}
+C {devices/lab_pin.sym} 140 -450 0 1 {name=l907 lab=VSS}
+C {devices/lab_pin.sym} 140 -480 0 1 {name=l908 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 480 -560 0 0 {name=MPTOP
+W=2.0
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 460 -560 0 0 {name=l909 lab=SAEB}
+C {devices/lab_pin.sym} 500 -590 0 1 {name=l910 lab=VDD}
+C {devices/lab_pin.sym} 500 -530 0 1 {name=l911 lab=TOP}
+C {devices/lab_pin.sym} 500 -560 0 1 {name=l912 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 720 -560 0 0 {name=MPTOPR
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 700 -560 0 0 {name=l913 lab=SAE}
+C {devices/lab_pin.sym} 740 -590 0 1 {name=l914 lab=VDD}
+C {devices/lab_pin.sym} 740 -530 0 1 {name=l915 lab=TOP}
+C {devices/lab_pin.sym} 740 -560 0 1 {name=l916 lab=VDD}
+T {MPTOP 2.0/0.15: top enable, as wide as one PMOS of the pair;
+it turns on an inverter delay after the tail, which holds the
+crowbar back at the start. MPTOPR holds TOP at VDD while SAE
+is low, so TOP starts every decision at one level} 440 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 -240 0 0 {name=MP1
 W=2.0
 L=0.5
@@ -52,7 +105,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 340 -240 0 0 {name=l9 lab=SB}
-C {devices/lab_pin.sym} 380 -270 0 1 {name=l10 lab=VDD}
+C {devices/lab_pin.sym} 380 -270 0 1 {name=l10 lab=TOP}
 C {devices/lab_pin.sym} 380 -210 0 1 {name=l11 lab=S}
 C {devices/lab_pin.sym} 380 -240 0 1 {name=l12 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -240 0 0 {name=MP2
@@ -64,15 +117,11 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 580 -240 0 0 {name=l13 lab=S}
-C {devices/lab_pin.sym} 620 -270 0 1 {name=l14 lab=VDD}
+C {devices/lab_pin.sym} 620 -270 0 1 {name=l14 lab=TOP}
 C {devices/lab_pin.sym} 620 -210 0 1 {name=l15 lab=SB}
 C {devices/lab_pin.sym} 620 -240 0 1 {name=l16 lab=VDD}
 T {2.0/0.5: offset budget, about
-2.5 mV input-referred share.
-Sources on VDD: S and SB sit at VDD
-while SAE is low, so the pair is off
-then; a gated top cost 16 fJ a cycle
-more and saved no crowbar} 300 -420 0 0 0.2 0.2 {}
+2.5 mV input-referred share} 300 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 -40 0 0 {name=MN1
 W=4.0
 L=0.5

@@ -270,3 +270,77 @@ makes a figure wrong or unsupported without breaking the circuit.
      - The drift bench searches at each supply end and bisects at the other
      - drift bench (own row supply_shift)
      - partly: the model's read-failure estimate waits for the model
+
+5. Review of the changed architecture
+=====================================
+
+The trim's construction, the latch's top, the output latch, the sense-core level and the
+bench method changed against the plan. One reviewer who had no part in the changes read the
+specification, the plan, the locked rows and the design as built, ran three small decks of
+its own, and reported the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 32 26 6
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - RV-1
+     - tt, nominal die: SA_Q and SA_QB were cleared about 0.6 ns after SAE fell (0.43 ns at
+       ff_hot), so an array taking its data at the next rising edge read 0/0
+     - high
+     - Both latches are cleared by a pulse as SAE rises, before Q and QB part, and hold the
+       result until the next SAE; a set wins over the clear
+     - column bench (reads checked as SAE falls and 1 ns later); doc/notes/output-latch.md
+     - fixed
+   * - RV-2
+     - The trim is a bank of NMOS capacitors on S and SB, not nfet legs beside each
+       pull-down; the latch had no top enable
+     - high
+     - A top enable (MPTOP, gated by an inner SAE inverter) and a TOP reset restored. The
+       capacitor trim is kept: every leg construction beside the pull-down that the trim
+       study measured kept 1.6-137 mV of decision memory or did not decide
+     - doc/notes/trim-study.md; signoff/pending (trim_construction)
+     - partly: the trim's construction departs from the specification's words
+   * - RV-3
+     - The pending trim figures came from study runs with a 2/0.15 pass and an 8/0.15 mux,
+       not the committed circuit
+     - medium
+     - Pending trim figures requoted from the trim bench of the whole sign-off run
+     - trim bench, five corners
+     - fixed
+   * - RV-4
+     - The datasheet gave the first cut's energy, delay, S-SB, trim polarity and an open
+       finding that no longer holds
+     - medium
+     - Datasheet rewritten from the whole sign-off run
+     - doc/datasheet.md
+     - fixed
+   * - RV-5
+     - The pending S-SB reason said the memory-free latch was not measured, while the
+       column bench measures it, back-to-back reads included
+     - medium
+     - Reason requoted from the column bench's ssb_min_mv at the five corners
+     - signoff/pending (ssb_transfer)
+     - fixed
+   * - RV-6
+     - The output latch's set window stays open past the sampling edge by the SAE path
+       (161 ps at ff_hot); the own row held only tt
+     - medium
+     - The row now holds the five corners; a set window closed before the sampling edge is
+       not built
+     - own row latch_hold_margin; signoff/pending
+     - open
+   * - RV-7
+     - The residual is bisected at the Tcl search's code on the sense core, which may
+       differ from the column's own code by 1 LSB
+     - medium
+     - The column bench prints both codes on the same sample and the own row
+       column_code_match holds them within 1 LSB; a residual at the column's own code is
+       not measured
+     - column bench (code_error_lsb)
+     - partly

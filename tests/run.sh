@@ -1,6 +1,7 @@
 #!/bin/sh
-# Runs every test suite of the project's own code and sums their closing lines.
-# A suite that prints no 'N passed, N failed' line, or exits non-zero, counts as failed.
+# ---------------------------------------------------------------------------
+# run.sh  every test suite and their summed closing line
+# ---------------------------------------------------------------------------
 cd "$(dirname "$0")/.." || exit 1
 mkdir -p build/tests
 total_p=0; total_f=0; bad=""

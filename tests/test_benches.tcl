@@ -1,9 +1,6 @@
-# test_benches.tcl -- tests of the offset-decision code of the cal, trim and drift benches
-# (benches/lib/decide.tcl). From the repository's root, after `make netlists`:
-#   tclsh tests/test_benches.tcl
-# The transistor cases (about 40 decisions, under a minute on one core) run the kit's tt
-# models on the leaves in build/cells; a header like signoff's is written to scratch.
-# Last line: `N passed, N failed`; exit status 1 if any case failed.
+# ---------------------------------------------------------------------------
+# test_benches.tcl  tests of the decision engine and its figures
+# ---------------------------------------------------------------------------
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root

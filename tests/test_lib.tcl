@@ -1,7 +1,6 @@
-# test_lib.tcl -- tests of the offset extractor, the 1e-9 solver, the ngspice
-# session and spec_exact.tcl. From the repository's root:
-#   tclsh tests/test_lib.tcl
-# Last line: `N passed, N failed`; exit status 1 if any case failed.
+# ---------------------------------------------------------------------------
+# test_lib.tcl  tests of the extractor, solver and ngspice session
+# ---------------------------------------------------------------------------
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root

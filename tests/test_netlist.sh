@@ -1,11 +1,7 @@
 #!/usr/bin/env bash
-# Netlists every xschem leaf with cells/Makefile.netlist (into a scratch folder),
-# then checks each netlist: the .subckt and its port order, every device with its
-# model and wiring (D G S B), the size rules that the leaves are drawn for, and
-# that it loads and solves an operating point in ngspice with the sky130 tt
-# models, each device there with the W, L and junction areas and perimeters that
-# the kit symbols' formulas give (ad = int((nf+1)/2) W/nf 0.29, as = int((nf+2)/2) W/nf 0.29, pd, ps likewise).
-# Prints each case, then the failed ones by name, then "N passed, N failed".
+# ---------------------------------------------------------------------------
+# test_netlist.sh  netlists, sizes and junction areas of the leaves
+# ---------------------------------------------------------------------------
 set -u
 cd "$(dirname "$0")/.." || exit 2
 ROOT=$PWD
@@ -65,8 +61,12 @@ EOF
 DL DLB SAE Q QB S SB TAIL VDD VSS
 MPIN1 pfet S SAE DL VDD
 MPIN2 pfet SB SAE DLB VDD
-MP1 pfet S SB VDD VDD
-MP2 pfet SB S VDD VDD
+MPSAE pfet SAEB SAE VDD VDD
+MNSAE nfet SAEB SAE VSS VSS
+MPTOP pfet TOP SAEB VDD VDD
+MPTOPR pfet TOP SAE VDD VDD
+MP1 pfet S SB TOP VDD
+MP2 pfet SB S TOP VDD
 MN1 nfet S SB TAIL VSS
 MN2 nfet SB S TAIL VSS
 MNTAIL nfet TAIL SAE VSS VSS

@@ -34,7 +34,7 @@ foreach cell {mostrim_bitcell mostrim_pchmux mostrim_wdrv mostrim_sa mostrim_tri
 close $o
 set kit [::mostrim::kitcells::write {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4
     sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__inv_1
-    sky130_fd_sc_hd__or2_1 sky130_fd_sc_hd__dlygate4sd1_1} [file join $scratch kit.spice]]
+    sky130_fd_sc_hd__dlygate4sd1_1} [file join $scratch kit.spice]]
 set h5 [header [file join $scratch h5.spice] 5]
 set h6 [header [file join $scratch h6.spice] 6]
 file mkdir [file join $scratch spice]

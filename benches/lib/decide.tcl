@@ -52,7 +52,7 @@ proc ::mostrim::decide::deck {path header netlist reltol} {
     variable edge
     set kit [::mostrim::kitcells::write {sky130_fd_sc_hd__buf_4
         sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__inv_1
-        sky130_fd_sc_hd__or2_1 sky130_fd_sc_hd__dlygate4sd1_1} \
+        sky130_fd_sc_hd__dlygate4sd1_1} \
         [file join [file dirname $path] kitcells.spice]]
     set t "* Mostrim offset decisions (written by benches/lib/decide.tcl)\n"
     append t ".include $header\n.include $netlist\n"

@@ -1,16 +1,6 @@
-# ngspice.tcl -- one ngspice process in pipe mode (ngspice -p), so that one
-# mismatch sample's decisions stay in one circuit: alterparam, reset and
-# option temp keep the sample's mismatch, loading another circuit draws anew.
-#
-#   set s [::mostrim::ngspice::open DECK ?-log FILE? ?-timeout MS?]
-#   set text [::mostrim::ngspice::run $s {cmd ...}]
-#   set d [::mostrim::ngspice::figures $text ?names?]
-#   ::mostrim::ngspice::close $s
-#
-# run ends each batch with `let sentinel_K = K` and `print sentinel_K` and
-# reads up to the line `sentinel_K = ...`: in pipe mode ngspice flushes the
-# output of print, not that of echo. End of output before the sentinel, a
-# time-out and any error text are errors, never values.
+# ---------------------------------------------------------------------------
+# ngspice.tcl  one ngspice session in pipe mode
+# ---------------------------------------------------------------------------
 
 namespace eval ::mostrim::ngspice {
     variable sessions [dict create]

@@ -1,13 +1,6 @@
-# offset.tcl -- the offset extractor.
-#
-# Offset is the input differential at which the latch, clocked as in use,
-# flips between read 0 and read 1. Each mismatch sample finds it by bisection
-# over -200 to +200 mV to 0.1 mV. The split is in mV, positive with DL above
-# DLB. Each decision is one of three states: 1, 0 or u (unresolved).
-#
-#   ::mostrim::offset::classify VQ VQB VDD        -> 1 | 0 | u
-#   ::mostrim::offset::bisect DECIDE ?-lo mV? ?-hi mV? ?-resolution mV? ?-first mV?
-#       -> dict offset_mv, band_mv, edge_lo_mv, edge_hi_mv, probes, decisions
+# ---------------------------------------------------------------------------
+# offset.tcl  offset extractor: three-state bisection with band edges
+# ---------------------------------------------------------------------------
 
 namespace eval ::mostrim::offset {}
 

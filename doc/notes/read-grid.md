@@ -14,7 +14,7 @@ loads no clocked net. All figures below are from the schematic on the nominal di
 | column mux | 16/0.15, 4 fingers | mostrim_pchmux |
 | bitline precharge, bitline equalizer | 0.42/0.15 | mostrim_pchmux |
 | DL precharge, DL equalizer | 1.0/0.15 | mostrim_pchmux |
-| SA pass PMOS (XMPIN1/2) | 2.5/0.15, 2 fingers | mostrim_sa (not yet applied) |
+| SA pass PMOS (XMPIN1/2) | 2.5/0.15, 2 fingers | mostrim_sa |
 | SAE driver, PCH_B driver | kit buf_2, kit buf_1 | benches/energy.sp |
 
 The grid's columns are the mux width and its rows the pass width. Each figure is one read

@@ -259,3 +259,18 @@ figure runs of section 3 a cycle took 0.52 to 0.66 s at reltol 1e-5.
 | 8/0.15 (tail8_CORNER) | 54.8 | 74.3 | 81.9 | 1.50 |
 | 16/0.15 (tail16_CORNER) | 55.4 | 74.3 | 75.8 | 1.37 |
 
+
+## 7. Changes after the study
+
+Three changes were made to the chosen design after the runs above, so their figures describe
+the study's circuit, not the committed one.
+
+- Each code pin now reaches its leg through a transmission gate that is open while SAE is
+  low, and the capacitors that a leg turns off take their channel from a second local
+  inverter instead of the code pin (doc/notes/code-hold.md). The trim has 98 devices.
+- The latch has its top enable again (MPTOP behind an inner SAE inverter, with a TOP reset
+  while SAE is low), as the specification's latch names it.
+- The pass PMOS are 2.5/0.15 in two fingers (doc/notes/read-grid.md), and the mux 16/0.15.
+
+The trim bench of the whole sign-off run (doc/notes/signoff-run.md) gives the figures of
+the committed circuit at the five corners.
