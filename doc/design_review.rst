@@ -6,7 +6,7 @@ Each finding of the plan's design reviews (DR-1 to DR-26) and of the second revi
 plan (R2-1 to R2-4) is listed with its failing case, its severity, the fix or the reason
 for none, and the test or run that covers it. Runs named ``signoff sim`` or ``signoff run``
 are on the schematic (xschem leaves with junction areas and estimated wire loads). Nothing
-is drawn or extracted yet. The state is one of these words.
+is drawn or extracted yet. Section 5 holds the findings of the review of the changed design. The state is one of these words.
 
 * **fixed**: the named test or run shows the case handled.
 * **partly**: what is still missing is stated, and it stands in signoff/pending.
@@ -137,10 +137,10 @@ makes a figure wrong or unsupported without breaking the circuit.
    * - DR-13
      - The latch remembered its last decision: a 16 mV window at tt sample 2
      - high
-     - STATE_DR13
+     - TOP and TAIL reset to VDD while SAE is low; a capacitor trim whose every node is driven by a static gate (doc/notes/trim-study.md): memory 0.07-0.25 mV on the nominal die at codes 0 and +-31, at the five corners
      - cal bench (memory_mv, own row decision_memory); trim bench (memory_max_mv, own row
        trim_memory); doc/notes/trim-study.md
-     - STATE_DR13_S
+     - fixed
    * - DR-14
      - Offset benches decided from an operating point and read the amplifier, not the
        output latch
@@ -170,14 +170,14 @@ makes a figure wrong or unsupported without breaking the circuit.
      - high
      - Lean pass (2.5 um), buf_2 on SAE, buf_1 on PCH_B (doc/notes/read-grid.md)
      - energy bench
-     - STATE_ENERGY
+     - partly: 545 fJ against 300 (signoff/pending)
    * - DR-18
      - Transfer and energy pulled the pass width apart
      - high
      - Cell read current budgeted by a 2.0 um access device (25 uA at tt); pass, mux and
        access length chosen on a measured grid at tt and ss_cold
      - doc/notes/read-grid.md (benches/study/grid.sh); column bench (ssb_min_mv)
-     - STATE_DR18
+     - fixed: S-SB at the first 30 mV split 12.4-20.4 mV over the five corners (column bench, nominal die)
    * - DR-19
      - The delay bench read one value from rest
      - medium
@@ -189,7 +189,7 @@ makes a figure wrong or unsupported without breaking the circuit.
      - high
      - Budget rebuilt from a measured latch cycle (doc/notes/read-grid.md, section 5)
      - energy bench
-     - STATE_ENERGY
+     - partly: 545 fJ against 300 (signoff/pending)
    * - DR-21
      - A trim weighted by DC strength spreads too far over corners
      - high
@@ -209,7 +209,7 @@ makes a figure wrong or unsupported without breaking the circuit.
      - A sample's probes chained in one transient; temperature checked in every transient
        and resume; fewer equations where a decision is taken (sense core only)
      - tests/test_benches.tcl (transistors_temperature_guard); doc/notes/run-costs.md
-     - STATE_DR23
+     - partly: about 80 s a column run and 40 s a cal sample; the whole sign-off is over 180 core-minutes (signoff/pending ci_two_cores)
    * - DR-24
      - Wire loads were light, kit gates had no junction areas, pending reasons untrue
      - medium
@@ -221,9 +221,9 @@ makes a figure wrong or unsupported without breaking the circuit.
    * - DR-25
      - Resetting every trim node to VDD removed the memory but broke the trim
      - high
-     - STATE_DR25
+     - A measured study of leg constructions in the 100 MHz train at five corners; the capacitor trim chosen (no memory); the step is met at every corner
      - doc/notes/trim-study.md; trim bench
-     - STATE_DR25_S
+     - partly: range 50.6 mV (ss_cold) and 57.6 mV (fs_hot) against 60
    * - DR-26
      - Three more leg constructions failed on the nominal die
      - medium

@@ -35,7 +35,23 @@ use, in a 100 MHz train read from the output latch (doc/notes/decision-engine.md
 met are in signoff/pending with their reasons. The datasheet (doc/datasheet.md) gives the
 start-up procedure, the figures per corner and the runs behind them.
 
-RESULTS_TABLE
+The figures below come from the whole `.ci/run` of commit 435bc0c in a fresh clone
+(SIGNOFF OPEN, every miss in signoff/pending; 5,610 s on 8 cores), unless another run is named.
+
+| row (limit) | figure | state |
+|---|---|---|
+| residual offset after trim (spec <= 16 mV; stretch 10) | 2.7-5.1 mV over the five corners (exact 1e-9 bound 2.7-5.0), 40 samples | met |
+| raw offset before trim (inside the trim range) | 20.3-22.4 mV spec; 28.2 mV inside the narrowest range | met |
+| trim range >= 60 mV | 68.9 tt, 50.6 ss_cold, 76.4 ff_hot, 57.6 fs_hot, 75.1 sf_cold mV | missed at ss_cold and fs_hot |
+| trim step <= 3 mV | 1.9-2.8 mV | met |
+| column function, every corner, 40 samples | every read right; split at SAE 29.5-30.6 mV | met |
+| calibration cycles <= 48 | 21 | met |
+| sense delay <= 1.5 ns (stretch 1.0), ss_cold | 0.396 ns at -40 C, 0.361 ns at 125 C | met |
+| temperature drift <= 6 mV, 40 samples, tt | 0.77 mV | met |
+| energy per read <= 300 fJ, tt | 545 fJ | missed |
+| decision memory <= 0.3 mV (own row), every sample | 0.11 mV largest | met |
+| column code against the cal bench's (own row, +-1 LSB) | -1..1 | met |
+| model, logic bench, flow, layouts | not built | open |
 
 ## Commands
 

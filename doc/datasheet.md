@@ -75,7 +75,89 @@ load while it decides.
 
 ## 4. Electrical characteristics
 
-CHARACTERISTICS
+### 4.1 Offset before and after trim
+
+The cal bench decides every offset as in use: a 100 MHz train of the sense core, read from
+the output latch at the next rising edge, after a decision before it. Each mismatch sample
+runs the calibration's search on transistors, bisects the raw offset at code 0, and takes
+the residual at the code found as the centre of the flips after a forced 1 and after a
+forced 0. The
+specification figure is |mean| + 6.109 sigma of the 40 fixed-seed samples. The table gives
+the whole sign-off run of commit 435bc0c (`.ci/run` in a fresh clone, schematic). The exact
+1e-9 bound is the solver's (`tclsh benches/spec_signoff.tcl` on that run's values), which
+sign-off's |mean| + 6.109 sigma never undercuts. The offsets before trim sit well inside the
+narrowest trim range (28.2 mV of margin at the worst corner, goal raw_offset_inside_trim_mv).
+
+| corner | tt | ss_cold | ff_hot | fs_hot | sf_cold | limit |
+|---|---|---|---|---|---|---|
+| raw offset mean (mV) | -0.13 | -0.11 | -0.12 | -0.14 | -0.11 | |
+| raw offset sigma (mV) | 3.55 | 3.31 | 3.64 | 3.57 | 3.38 | |
+| raw offset specification (mV) | 21.8 | 20.3 | 22.4 | 22.0 | 20.8 | inside the trim range |
+| residual mean (mV) | -0.08 | 0.12 | -0.25 | -0.05 | -0.11 | +-16 |
+| residual sigma (mV) | 0.77 | 0.43 | 0.79 | 0.65 | 0.74 | 2.619 (1.637 stretch) |
+| residual specification (mV) | 4.80 | 2.72 | 5.05 | 4.04 | 4.65 | 16 (10 stretch) |
+| residual, exact 1e-9 bound (mV) | 4.75 | 2.68 | 4.97 | 4.00 | 4.59 | |
+| raw offset, exact 1e-9 bound (mV) | 21.7 | 20.2 | 22.2 | 21.8 | 20.7 | |
+| codes found | -3..3 | -3..4 | -3..3 | -3..3 | -2..3 | |
+| decision memory, largest (mV) | 0.11 | 0.08 | 0.08 | 0.08 | 0.08 | 0.3 (own row) |
+| unresolved band, widest (mV) | 0 | 0.72 | 0 | 0.07 | 0 | |
+
+### 4.2 Trim
+
+The trim bench bisects the nominal die's offset at every code from -31 to +31, each probe
+following the one before, and the decision memory at codes 0 and +-31. The figures come
+from the same run.
+
+| corner | tt | ss_cold | ff_hot | fs_hot | sf_cold | limit |
+|---|---|---|---|---|---|---|
+| range + (mV) | 68.9 | 50.6 | 76.4 | 57.6 | 75.1 | >= 60 |
+| LSB (mV) | 2.22 | 1.63 | 2.47 | 1.86 | 2.43 | |
+| largest step (mV) | 2.49 | 1.93 | 2.82 | 2.10 | 2.81 | <= 3 |
+| unresolved band, widest (mV) | 0 | 0.75 | 0 | 0 | 0 | |
+| decision memory, largest (mV) | 0.19 | 0.06 | 0.25 | 0.07 | 0.07 | 0.3 (own row) |
+
+The negative range equals the positive one within 0.1 mV at every corner. The weight of a
+capacitor leg follows the supply, so the range is short at the two 1.62 V corners
+(signoff/pending).
+
+### 4.3 Whole column with its calibration
+
+The column bench runs the whole column (32 cells, sense core, write driver, row drivers) on
+transistors with mostrim_cal in ngspice's d_cosim. It resets and calibrates under hostile
+ext_* inputs, writes opposite data to rows 0 and 1 of both columns, and reads all four cells
+with SAE crossing VDD/2 at the sense amplifier's pin when the selected bitline split first
+reaches 30 mV. Two of the reads follow a write of the opposite value, and two follow a read
+of the opposite value. Each read is checked as SAE falls and 1 ns later. The table gives 40
+samples and the nominal die at each corner, from the same run.
+
+| corner | tt | ss_cold | ff_hot | fs_hot | sf_cold | limit |
+|---|---|---|---|---|---|---|
+| reads right (runs) | 41 of 41 | 41 of 41 | 41 of 41 | 41 of 41 | 41 of 41 | all |
+| calibration cycles | 21 | 21 | 21 | 21 | 21 | <= 48 |
+| split at SAE (mV) | 29.7-30.5 | 29.9-30.4 | 29.9-30.4 | 29.9-30.2 | 29.5-30.6 | 29-31 |
+| S-SB at SAE, least (mV) | 15.8 | 13.9 | 14.8 | 19.8 | 11.0 | budget 12 |
+| S-SB at SAE, nominal die (mV) | 16.8 | 15.2 | 15.6 | 20.4 | 12.4 | budget 12 |
+| column code minus cal bench code (LSB) | -1..0 | 0 | 0..1 | 0 | -1..0 | +-1 (own row) |
+| latch hold margin, least (ns) | 5.37 | 5.55 | 5.31 | 5.46 | 5.32 | >= 0.2 (own row) |
+| word line above VDD/2 after SAE, nominal die (ps) | 379 | 634 | 298 | 480 | 313 | <= 400 at tt (own row) |
+
+### 4.4 Speed, drift and energy
+
+The figures below come from the same run.
+
+| figure | value | limit | bench |
+|---|---|---|---|
+| sense delay, 30 mV, ss_cold, -40 C / 125 C | 0.396 / 0.361 ns | <= 1.5 (1.0 stretch) | delay (reads of both signs back to back) |
+| offset shift, code found at 27 C held at -40 and 125 C, 40 samples at tt | 0.77 mV largest | <= 6 | drift |
+| offset shift, code found at one supply end held at the other, 40 samples at tt | 2.13 mV largest | <= 6 (own row) | drift |
+| energy per read, tt | 545 fJ: column 407, SAE driver 108, PCH_B driver 30 | <= 300 | energy |
+
+### 4.5 Loads and the latch's cycle
+
+The trim study (doc/notes/trim-study.md) measured S and SB at 42-48 fF each against the
+40 fF budget, of which the latch and its wire take 33.5 fF, and the SAE load at 10-11 fF.
+Those runs predate the top enable and the code gates, which also load SAE. The loads were
+not measured again on the committed circuit.
 
 ## 5. Limits of what was shown
 

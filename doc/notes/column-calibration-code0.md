@@ -1,4 +1,4 @@
-# The column's own calibration always ends at code 0 (open)
+# The column's own calibration always ended at code 0
 
 **Seen.** In the CI run of commit c59e580 (`.ci/run` in a fresh clone; schematic), the column
 bench ended at code 0 on all 40 mismatch samples at tt, and on every sample looked at at
@@ -33,3 +33,13 @@ the column's own calibration. This stands open in signoff/pending (column_calibr
 - Measure the trim's in-use LSB, then size the trim to it, or hold TAIL and the legs' inner
   nodes at a defined level while SAE is low.
 - Make the column bench compare its code with the cal bench's on the same sample.
+
+**Resolved.** The cause was the latch's decision memory (design review DR-13): decided in a
+100 MHz train, the first-cut latch moved its flip by up to 16 mV after a decision of the
+other sign, so every trial of the search reversed the lean. The offset benches now decide
+in the same train as the column (doc/notes/decision-engine.md), and the latch and trim have
+no floating node (doc/notes/trim-study.md). The column bench prints the code of the column's
+own calibration beside the cal bench's search on the same sample (cal_code,
+code_error_lsb), and the own row column_code_match holds them within 1 LSB. On the nominal
+die both give code 0 at the five corners, and on tt sample 1 both gave -1
+(doc/notes/column-cost.md).

@@ -1,23 +1,41 @@
-# Run costs against the plan's budget
+# Run costs against CI's budget
 
-Measured on this machine (8 cores), one ngspice thread a run. "Alone" is a bench run by
-`signoff sim` or by hand with little else running; "in the whole run" is the first whole
-sign-off (docs/notes/signoff-run.md), eight runs at a time.
+## 1. Measured costs
 
-| bench | plan's budget | alone | in the whole run | why |
+The costs below are wall seconds of one single-threaded run, measured in the whole sign-off
+of `.ci/run` in a fresh clone of commit 435bc0c on this machine (8 cores, eight runs at a
+time, nothing else of note running). A run's time is taken from its run folder, from the
+header that signoff writes to the figures that the bench writes.
+
+| bench | runs in CI | seconds a run, mean | seconds a run, largest | core-minutes |
 |---|---|---|---|---|
-| cal (one sample) | 8 s | 20-30 s (about 46 decisions at 0.5-0.8 s, reltol 1e-5) | 29-50 s | one decision is one transient of the whole column, about 2,000 equations |
-| column (one run) | 15 s | about 30 s at tt (three timing runs of 3-6 s, one full run of 15 s); up to about 2 min at ss_cold (more full runs) | 40-90 s | the full run simulates 21 calibration cycles with the logic in d_cosim before the array operations |
-| trim (one corner) | 90 s | 250-460 s (330-410 decisions) | | 63 bisections; each code's bracket is narrowed around a prediction |
-| drift (one sample) | 8 s | 52-58 s (about 100 decisions) | about 55 s | three temperatures and the two supply ends |
-| delay (both temperatures) | 5 s | 3 s | | |
-| energy | 5 s | 4 s | | |
+| column | 205 (40 samples at five corners, five nominal dies) | 134 | 204 | about 460 |
+| cal | 200 (40 samples at five corners) | 44 | 77 | about 147 |
+| trim | 5 (nominal die) | 399 | 590 (ss_cold) | about 33 |
+| drift | 40 (samples at tt) | 95 | 129 | about 63 |
+| delay, energy, logic, fault | a few | under 30 | | under 5 |
 
-The whole sign-off took 58.5 min of wall time and 435 core-minutes on 8 cores, against the
-plan's 100 core-minutes and CI's bound of 120 min on 2 cores: open in signoff/pending
-(ci_two_cores). KLU (`.options klu`) saved about 20 % of a column or decision transient
-with identical figures and is on; Gear integration and a looser reltol were tried and not
-taken (slower, or the split moved by up to 2 mV).
+The whole `.ci/run` took 5,610 s (93.5 min) on 8 cores, about 700 core-minutes of
+simulation. CI's bound is 120 minutes, and the plan's
+bound is 180 core-minutes, so that a 2-core machine would also finish. The sign-off is over
+the second bound (signoff/pending, ci_two_cores).
 
-The whole `.ci/run` in a fresh clone (commit c59e580) took 2,808 s on 8 cores, installs,
-build, tests and sign-off together; verdict SIGNOFF OPEN, exit 0.
+## 2. Where the time goes
+
+A column run simulates about 2,260 equations: the full run holds 21 calibration cycles and 8
+array operations at about 1.5 s a 10 ns cycle, after two timing runs that place each read's
+SAE launch (doc/notes/column-cost.md). A cal sample is 56-78 cycles of the sense core at
+reltol 1e-4 (about 0.35 s a cycle alone, 0.6 s with eight runs at a time): 19 for the
+search, 8-14 for the raw offset, and about 30 for the residual, taken after a forced 1 and
+after a forced 0.
+
+## 3. What was cut
+
+- Offsets are decided in a chained train of the sense core only (mostrim_sense), not the
+  whole column, and at reltol 1e-4 instead of 1e-5; the flips at codes 0 and 31 moved by at
+  most 0.13 mV (doc/notes/decision-engine.md).
+- The trim code levels are driven through 1 kOhm instead of a kit buffer a bit.
+- The column bench lost one to two timing runs a sample and 114 transistors of observation
+  and code buffers (doc/notes/column-cost.md).
+
+The first cut took 435 core-minutes in all, with decisions that were not taken as in use.

@@ -38,3 +38,26 @@ build/signoff/mostrim/spec/values.csv`, from the means and sigmas of the 40 samp
 | sf_cold | 29.83 (29.96) | 7.55 (7.58) |
 
 Every offset is quoted before trim (raw, code 0) and after (residual, at the found code).
+
+## The whole run of commit 435bc0c
+
+`.ci/run` in a fresh clone of commit 435bc0c, with ../shared beside it, CI=true and an
+empty HOME, on this machine (8 cores): 5,610 s of wall time, exit 0, verdict SIGNOFF OPEN.
+The tests printed 138 passed, 0 failed. The spec check passed 17 of 26 items, and every
+failed item stands in signoff/pending. The goals and the planted fault (sa_pulldown_long,
+caught by sense_delay) passed. The figures are in doc/datasheet.md, section 4.
+
+| row | worst figure | where | status |
+|---|---|---|---|
+| residual_offset_mean / sigma | -0.25 / 0.79 mV | ff_hot | met (stretch met) |
+| raw_offset_mean / sigma | -0.14 / 3.64 mV | fs_hot, ff_hot | met |
+| goals | residual spec 5.05 mV, raw spec 22.4 mV, raw inside trim by 28.2 mV | | met |
+| trim_range_positive / negative | 50.61 / 50.65 mV | ss_cold | missed (57.6 at fs_hot) |
+| trim_step | 2.82 mV | ff_hot | met |
+| column_function_typical, column_function | 1 on every run | | met |
+| calibration_cycles | 21 | | met |
+| sense_delay | 0.396 ns | ss_cold, -40 C | met (stretch met) |
+| temperature_drift | 0.77 mV | tt | met |
+| read_energy | 545 fJ | tt | missed |
+| own rows | decision memory 0.11 mV, trim memory 0.25 mV, code match -1..1 LSB, latch hold 5.31 ns, word-line overlap 379 ps, supply shift 2.13 mV | | met |
+| model_code_*, logic_bench, flow_* | no value | | not built |
