@@ -67,7 +67,7 @@ for 3 ns.
 3. cal_done rises 21 rising edges after rst_n rises. The code is held until the next
    reset. Only then may the array read or write.
 4. Recalibrate (assert rst_n again) after a change of supply or temperature that moves the
-   offset by more than the read budget allows (section 4.3 gives the shifts).
+   offset by more than the read budget allows (section 4.4 gives the shifts).
 
 The trim code changes at the rising edge where SAE falls. Each code pin reaches its leg
 through a gate that is open only while SAE is low, so the code cannot change the latch's
@@ -164,11 +164,13 @@ not measured again on the committed circuit.
 - Every figure is from the schematic. No leaf is drawn or extracted, and the wire loads are
   estimates (bitline 8 fF, DL 3 fF, S 4 fF).
 - The trim is a bank of capacitors on the latch's nodes, not legs beside each pull-down; no
-  leg construction beside the pull-down was found without decision memory (doc/notes/
-  trim-study.md).
+  leg construction beside the pull-down was found without decision memory
+  (doc/notes/trim-study.md).
 - The trim range is short of 60 mV at the two 1.62 V corners, because the capacitor legs'
   weight follows the supply.
 - The energy per read is over its limit.
+- The cal and column benches were also run over 5 processes x 2 supplies x 2 temperatures
+  (doc/notes/crossings.md); the delay and trim benches were not.
 - The real-number model, its 10,000-sample read-failure record and the noise estimate are
   not built, so no read-failure rate is stated here.
 - The calibration logic has its reset test in Icarus; its bench around the model and its
