@@ -137,7 +137,7 @@ makes a figure wrong or unsupported without breaking the circuit.
    * - DR-13
      - The latch remembered its last decision: a 16 mV window at tt sample 2
      - high
-     - TOP and TAIL reset to VDD while SAE is low; a capacitor trim whose every node is driven by a static gate (doc/notes/trim-study.md): memory 0.07-0.25 mV on the nominal die at codes 0 and +-31, at the five corners
+     - TOP and TAIL reset to VDD while SAE is low; a capacitor trim whose every node is driven by a static gate (doc/notes/trim-study.md): memory 0.06-0.25 mV on the nominal die at codes 0 and +-31 at the five corners, and at most 0.11 mV on the 200 cal samples
      - cal bench (memory_mv, own row decision_memory); trim bench (memory_max_mv, own row
        trim_memory); doc/notes/trim-study.md
      - fixed
@@ -163,7 +163,7 @@ makes a figure wrong or unsupported without breaking the circuit.
      - Output latch of two set-clear latches, set only by a parted Q/QB, cleared after SAE
        falls (doc/notes/output-latch.md); the RTL and the Tcl search read both low as 0
      - tests/test_logic.sh (unresolved decisions on synthetic latches); column bench on
-       the nominal die (ties read as 0)
+       the nominal die, where every sign decision is a tie: code 0 at the five corners
      - fixed
    * - DR-17
      - Energy three times the limit through sizing
@@ -177,7 +177,7 @@ makes a figure wrong or unsupported without breaking the circuit.
      - Cell read current budgeted by a 2.0 um access device (25 uA at tt); pass, mux and
        access length chosen on a measured grid at tt and ss_cold
      - doc/notes/read-grid.md (benches/study/grid.sh); column bench (ssb_min_mv)
-     - fixed: S-SB at the first 30 mV split 12.4-20.4 mV over the five corners (column bench, nominal die)
+     - partly: S-SB at the first 30 mV split 12.4-20.4 mV on the nominal die at the five corners, but 11.0 mV on one sf_cold sample against the 12 mV budget (signoff/pending ss_budget)
    * - DR-19
      - The delay bench read one value from rest
      - medium
@@ -209,7 +209,7 @@ makes a figure wrong or unsupported without breaking the circuit.
      - A sample's probes chained in one transient; temperature checked in every transient
        and resume; fewer equations where a decision is taken (sense core only)
      - tests/test_benches.tcl (transistors_temperature_guard); doc/notes/run-costs.md
-     - partly: about 80 s a column run and 40 s a cal sample; the whole sign-off is over 180 core-minutes (signoff/pending ci_two_cores)
+     - partly: 134 s a column run and 44 s a cal sample with eight runs at a time; the whole sign-off is about 700 core-minutes against 180 (signoff/pending ci_two_cores)
    * - DR-24
      - Wire loads were light, kit gates had no junction areas, pending reasons untrue
      - medium
@@ -324,8 +324,9 @@ its own, and reported the findings below.
      - The pending S-SB reason said the memory-free latch was not measured, while the
        column bench measures it, back-to-back reads included
      - medium
-     - Reason requoted from the column bench's ssb_min_mv at the five corners
-     - signoff/pending (ssb_transfer)
+     - Reason requoted from the column bench's ssb_min_mv at the five corners; the one sample
+       under the 12 mV budget (11.0 mV, sf_cold) stands in the ss_budget item
+     - signoff/pending (ss_budget)
      - fixed
    * - RV-6
      - The output latch's set window stays open past the sampling edge by the SAE path

@@ -126,7 +126,7 @@ The column bench runs the whole column (32 cells, sense core, write driver, row 
 transistors with mostrim_cal in ngspice's d_cosim. It resets and calibrates under hostile
 ext_* inputs, writes opposite data to rows 0 and 1 of both columns, and reads all four cells
 with SAE crossing VDD/2 at the sense amplifier's pin when the selected bitline split first
-reaches 30 mV. Two of the reads follow a write of the opposite value, and two follow a read
+reaches 30 mV. Two of the reads follow a write of the opposite value, and one follows a read
 of the opposite value. Each read is checked as SAE falls and 1 ns later. The table gives 40
 samples and the nominal die at each corner, from the same run.
 

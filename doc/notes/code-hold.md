@@ -15,8 +15,11 @@ kick and set the output latch 0.07 ns after the sampling edge.
 SAE is low, with a second local inverter for the channels that the first one drove from the
 pin (cells/gen_trim.tcl). The trim gained an SAE input and 50 devices.
 
-**Still open.** The same bench then gave 0.025 ns. On the symmetric nominal die a tie
-resolves at an arbitrary time, and in that run it resolved at the sampling edge itself,
-while SAE was still high at the output latch. A set window that closes before the sampling
-edge needs the decision to be taken at another edge than the one that ends SAE. It is
-listed in signoff/pending (latch_hold_margin).
+**Then.** The same bench gave 0.025 ns. On the symmetric nominal die a tie resolves at an
+arbitrary time, and in that run it set the output latch at the sampling edge itself, while
+SAE was still high there. With the output latch cleared as SAE rises instead
+(doc/notes/output-latch.md) the whole sign-off run of 435bc0c gave 5.31-5.57 ns at the five
+corners. At the crossing ss, 1.62 V, 125 C a tie on the nominal die still set the latch
+0.121 ns after the edge (doc/notes/crossings.md, signoff/pending crossings): a set window
+that closes before the sampling edge needs the decision taken at another edge than the one
+that ends SAE, which is not built.

@@ -37,11 +37,22 @@ Calibration mode alters only PCH_B's high level at a pause inside the precharge,
 modes are low. The code and the split are DC levels altered at a pause 0.3 ns into the
 cycle. The pause time is checked before each alter.
 
-## 3. Cost
+## 3. Cost and tolerance
 
-Measured on the first-cut sense core (tt, seed 7, 168 cycles, one thread, other work on
-the machine): 0.31 s a cycle at reltol 1e-3, 0.37 at 3e-4, 0.48 at 1e-4 and 1.0 at 1e-5.
-The code levels are driven through 1 kOhm instead of one kit buf_2 a bit, which cut a cycle
-from 0.52 to 0.38 s at 1e-3. On the first cut the flips at codes -10 and +31 moved by up to
-3 mV between tolerances, because the circuit's memory reaches back several cycles. At code
-0 all four tolerances gave the same flips.
+Measured on the first-cut sense core (tt, seed 7, 168 cycles, one thread, four such runs at
+a time): 0.31 s a cycle at reltol 1e-3, 0.37 at 3e-4, 0.48 at 1e-4 and 1.0 at 1e-5. The same
+deck with one kit buf_2 a code bit took 0.52 s a cycle at 1e-3, run alone; the code levels
+are now driven through 1 kOhm. On the first cut the flips at codes -10 and +31 moved by up
+to 3 mV between tolerances, because its memory reached back several cycles; at code 0 all
+four tolerances gave the same flips.
+
+The engine runs at reltol 1e-4. On the capacitor trim before its code gates and top enable
+(tt, sample 7), 1e-4 and 1e-5 gave the same code, raw offset and residual, and flips at code
+31 0.13 mV apart.
+
+## 4. Known limit
+
+SAE and PCH_B come from PULSE sources whose high level is the header's supply. When the
+drift bench moves the supply to the other end, the kit buffers restore their outputs to the
+new supply, but their inputs keep the header's level; a deck of the design review found
+SAE at the column about 10 ps later at 1.98 V from a 1.8 V pulse.
