@@ -5,9 +5,9 @@ SHELL := /bin/bash
 B ?= column
 C ?= tt
 
-.PHONY: all netlists column rtl kitcells test signoff bench cross clean
+.PHONY: all netlists column rtl kitcells layout extracted test signoff bench cross clean
 
-all: netlists column rtl kitcells
+all: netlists column rtl kitcells layout
 
 netlists:
 	$(MAKE) -f cells/Makefile.netlist netlists
@@ -23,6 +23,21 @@ KITCELLS := buf_1 buf_2 buf_4 nor2_4 nand2_1 nand3_1 inv_1 dlygate4sd1_1
 kitcells:
 	signoff extract signoff/mostrim.toml $(KITCELLS:%=sky130_fd_sc_hd__%)
 
+# Drawn leaves: each layout/CELL.tcl draws CELL in Magic and writes build/layout/CELL.mag
+# and CELL.gds (with the kit devices' own cells beside them).
+LAYOUT_LEAVES := mostrim_sa mostrim_trim mostrim_pchmux
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: $(LAYOUT_LEAVES:%=build/layout/%.gds)
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/$< > $*.log 2>&1 </dev/null \
+	  || { cat $*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "layout of $* wrote no GDS"; exit 1; }
+
+# The drawn leaves as signoff extracts them (capacitance only), for runs outside signoff.
+extracted: layout netlists
+	signoff extract signoff/mostrim.toml $(LAYOUT_LEAVES)
+
 rtl: build/rtl/mostrim_cal.vvp
 build/rtl/mostrim_cal.vvp: rtl/mostrim_cal.sv rtl/mostrim_decode.mem
 	mkdir -p build/rtl
@@ -36,10 +51,11 @@ signoff: all
 	  echo "== signoff run $$c"; signoff run $$c; done
 
 # Outside CI: the cal and column benches at 5 processes x 2 supplies x 2 temperatures,
-# on the nominal die (SEED=0) or one mismatch sample; results in build/cross/seed_SEED.
+# on the nominal die (SEED=0) or one mismatch sample, with the drawn leaves extracted;
+# results in build/cross/seed_SEED.
 SEED ?= 0
 JOBS ?= 4
-cross: all
+cross: all extracted
 	tclsh benches/cross.tcl $(SEED) $(JOBS)
 
 bench: all

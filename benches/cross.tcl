@@ -11,40 +11,15 @@ set jobs  [expr {[llength $argv] > 1 ? [lindex $argv 1] : 4}]
 set out   [file join build cross seed_$seed]
 file mkdir $out
 
-set kit $::env(PDK_ROOT)/sky130A/libs.tech/combined
 set processes {tt ss ff fs sf}
 set supplies  {1.62 1.98}
 set temps     {-40 125}
 set benches   {cal column}
 
 # ---- inputs as signoff writes them
-proc header {path process vdd temp seed} {
-    global kit
-    set f [open $path w]
-    puts $f "* $process, $vdd V, $temp C, [expr {$seed ? "mismatch sample $seed" : "nominal die"}]"
-    puts $f ".param MC_MM_SWITCH=[expr {$seed ? 1 : 0}]\n.param MC_PR_SWITCH=0"
-    puts $f ".param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1"
-    foreach p [list continuous/parameters_fet_$process continuous/parameters_res_nom \
-            continuous/parameters_cap_nom continuous/models_global continuous/models_fet \
-            continuous/models_bjt continuous/models_diodes continuous/models_resistors \
-            continuous/models_capacitors corners/$process corners/$process/specialized_cells \
-            rescap/res_typical__cap_typical rescap/res_typical__cap_typical__lin] {
-        puts $f ".include $kit/$p.spice"
-    }
-    puts $f ".option seed=[expr {$seed ? $seed : 1}]\n.temp $temp\n.param vdd=$vdd"
-    close $f
-}
-
-set net [file join $out cells.spice]
-set o [open $net w]
-foreach cell {mostrim_bitcell mostrim_pchmux mostrim_wdrv mostrim_sa mostrim_trim} {
-    set i [open build/cells/$cell.spice]; puts $o [read $i]; close $i
-}
-close $o
-file mkdir [file join $out spice]
-set f [open [file join $out spice .spiceinit] w]
-puts $f "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
-close $f
+source [file join $root benches lib kitcells.tcl]
+set net [::mostrim::kitcells::leaves [file join $out cells.spice] 1]
+::mostrim::kitcells::spiceinit $out
 
 # ---- one run a bench and condition, at most $jobs at a time
 set queue {}
@@ -55,7 +30,7 @@ foreach p $processes {
                 set name ${b}_${p}_${v}_$t
                 set dir [file join $out $name]
                 file mkdir $dir
-                header [file join $dir header.spice] $p $v $t $seed
+                ::mostrim::kitcells::header [file join $dir header.spice] $p $v $t $seed
                 lappend queue [list $name $b $dir $p $v $t]
             }
         }

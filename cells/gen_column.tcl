@@ -11,12 +11,11 @@
 
 set rows 16
 
-# estimated wire loads (fF): metal 2 of 0.14 um at about 0.18 fF/um (area, fringe and
-# neighbours); a 16-cell bitline under logic rules about 45 um, DL/DLB 15 um from the
-# mux to the pass devices, S/SB 25 um through the sense amplifier and trim
+# estimated wire load (fF) of the bitline: metal 2 of 0.14 um at about 0.18 fF/um (area,
+# fringe and neighbours), a 16-cell column under logic rules about 45 um. DL, DLB, S and SB
+# run inside the drawn leaves (pchmux, sa and trim, which abut), so their extractions carry
+# those wires.
 set cwire(bl) 8.0
-set cwire(dl) 3.0
-set cwire(s)  4.0
 
 set code {TL4 TL3 TL2 TL1 TL0 TR4 TR3 TR2 TR1 TR0 HL HR}
 set wl {}
@@ -29,9 +28,9 @@ puts ""
 
 # ---- sense core
 puts ".subckt mostrim_sense BL0 BLB0 BL1 BLB1 PCH_B SEL0_B SEL1_B SAE [join $code] SA_Q SA_QB VDD VSS"
-puts "* sense amplifier and its trim legs, sharing S, SB and TAIL"
+puts "* sense amplifier and its trim legs, sharing S and SB"
 puts "Xsa DL DLB SAE Q QB S SB TAIL VDD VSS mostrim_sa"
-puts "Xtr S SB TAIL [join $code] SAE VSS VDD mostrim_trim"
+puts "Xtr S SB [join $code] SAE VSS VDD mostrim_trim"
 puts "* precharge and equalize (both columns and DL/DLB), 2:1 PMOS column mux"
 puts "Xpm BL0 BLB0 BL1 BLB1 DL DLB PCH_B SEL0_B SEL1_B VDD mostrim_pchmux"
 puts "* output latch: two set-clear latches of kit gates"
@@ -51,10 +50,6 @@ puts "Xlq SET_B HQ VSS VSS VDD VDD SA_Q sky130_fd_sc_hd__nand2_1"
 puts "Xlhq SA_Q CLR_B VSS VSS VDD VDD HQ sky130_fd_sc_hd__nand2_1"
 puts "Xlqb RST_B HQB VSS VSS VDD VDD SA_QB sky130_fd_sc_hd__nand2_1"
 puts "Xlhqb SA_QB CLR_B VSS VSS VDD VDD HQB sky130_fd_sc_hd__nand2_1"
-puts "* estimated wire loads"
-foreach {net key} {DL dl DLB dl S s SB s} {
-    puts "Cw$net $net VSS $cwire($key)f"
-}
 puts ".ends mostrim_sense"
 puts ""
 

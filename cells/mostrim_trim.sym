@@ -13,7 +13,6 @@ L 4 100 380 -100 380 {}
 L 4 -100 380 -100 -140 {}
 L 4 100 -100 120 -100 {}
 L 4 100 -60 120 -60 {}
-L 4 100 -20 120 -20 {}
 L 4 -120 -100 -100 -100 {}
 L 4 -120 -60 -100 -60 {}
 L 4 -120 -20 -100 -20 {}
@@ -31,7 +30,6 @@ L 4 0 380 0 400 {}
 L 4 0 -160 0 -140 {}
 B 5 117.5 -102.5 122.5 -97.5 {name=S dir=inout}
 B 5 117.5 -62.5 122.5 -57.5 {name=SB dir=inout}
-B 5 117.5 -22.5 122.5 -17.5 {name=TAIL dir=inout}
 B 5 -122.5 -102.5 -117.5 -97.5 {name=TL4 dir=in}
 B 5 -122.5 -62.5 -117.5 -57.5 {name=TL3 dir=in}
 B 5 -122.5 -22.5 -117.5 -17.5 {name=TL2 dir=in}
@@ -49,7 +47,6 @@ B 5 -2.5 397.5 2.5 402.5 {name=VSS dir=inout}
 B 5 -2.5 -162.5 2.5 -157.5 {name=VDD dir=inout}
 T {S} 95 -107 0 1 0.2 0.2 {}
 T {SB} 95 -67 0 1 0.2 0.2 {}
-T {TAIL} 95 -27 0 1 0.2 0.2 {}
 T {TL4} -95 -107 0 0 0.2 0.2 {}
 T {TL3} -95 -67 0 0 0.2 0.2 {}
 T {TL2} -95 -27 0 0 0.2 0.2 {}

@@ -4,9 +4,12 @@ Mostrim design review table
 
 Each finding of the plan's design reviews (DR-1 to DR-26) and of the second review of the
 plan (R2-1 to R2-4) is listed with its failing case, its severity, the fix or the reason
-for none, and the test or run that covers it. Runs named ``signoff sim`` or ``signoff run``
-are on the schematic (xschem leaves with junction areas and estimated wire loads). Nothing
-is drawn or extracted yet. Section 5 holds the findings of the review of the changed design. The state is one of these words.
+for none, and the test or run that covers it. Runs named in sections 1 to 5 were on the
+schematic (xschem leaves with junction areas and estimated wire loads). Since the sense
+amplifier, the trim and the pchmux were drawn, every ``signoff run`` simulates their
+extracted layouts (capacitance only). Section 5 holds the findings of the review of the
+changed design and section 6 those of the review of the layout plan. The state is one of
+these words.
 
 * **fixed**: the named test or run shows the case handled.
 * **partly**: what is still missing is stated, and it stands in signoff/pending.
@@ -345,3 +348,97 @@ its own, and reported the findings below.
        not measured
      - column bench (code_error_lsb)
      - partly
+
+6. Review of the layout plan
+============================
+
+The layout plan (doc/layout-plan.md) was reviewed before any leaf was drawn, by a reader
+with no part in it, who was given the specification, the architecture, the plan and the
+three leaves' netlists, worked the cases through them and reported only faults it could
+show. The plan was revised for each finding before drawing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 32 26 6
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - LR-1
+     - In the trim, a left-bank route to SB and its mirror image on the right both cross the
+       centre line at one point on metal 1, shorting S to SB; the plan also put one capacitor
+       of every leg on each node, which the netlist does not
+     - high
+     - The left bank (loads SB) is drawn on the SB side and the right bank on the S side, so
+       ten of each bank's twelve capacitor gates connect locally; the two crossings of bits 4
+       and 3 run at different heights, with one bank's capacitor pair flipped in each of
+       those rows
+     - LVS of mostrim_trim (signoff/mostrim_trim.toml); row trim_alone_imbalance
+     - fixed
+   * - LR-2
+     - ABBA in one row maps each device onto itself under the mirror, not S onto SB, and its
+       shared diffusion gives S two drain diffusions against one for SB
+     - high
+     - Both latch pairs are common-centroid cross quads (A B over B A) of two-finger units
+       with the drain in the middle, so the mirror maps every MN1 unit onto an MN2 unit; each
+       unit is its own instance
+     - LVS of mostrim_sa; the extraction's S and SB totals (12.4 and 12.6 fF in the first
+       cut)
+     - fixed
+   * - LR-3
+     - Dummies with the gate on VSS and the diffusions on TAIL stay in LVS as an extra device
+     - high
+     - Each dummy's gate and both diffusions are tied to one net (TOP in the PMOS quad, VSS
+       in the NMOS quad), so that it is off and LVS drops it as shorted
+     - LVS of mostrim_sa
+     - fixed
+   * - LR-4
+     - SAE and SAEB ran off the centre line beside S or SB, so a full-swing edge coupled
+       unequally into the latch at the decision
+     - high
+     - SAE runs on metal 3 over the centre line; SAEB stays on the centre line and crosses
+       the S and SB tracks on metal 4. The first drawing still crossed SB alone with SAEB
+       (0.46 fF against 0.05 fF on S) and was redrawn
+     - extraction of mostrim_sa (S and SB to SAE 0.78 fF each); row sa_alone_delay
+     - fixed
+   * - LR-5
+     - One n-well could not hold every PMOS of the sense amplifier with the NMOS quad between
+       them, and a well without its own tap leaves MPTAILR's body floating
+     - medium
+     - Two n-wells, each with its own n-taps to VDD
+     - DRC and LVS of mostrim_sa
+     - fixed
+   * - LR-6
+     - A translated pchmux makes DL's and DLB's merge wires overlap or see different
+       neighbours, and the PCH_B kick that calibration never sees lands unequally on DL and
+       DLB
+     - high
+     - The pchmux is a mirror image about its centre (BL0 with BLB1, BLB0 with BL1) with both
+       merge wires in one channel that swap tracks at the centre; a row on the leaf measures
+       DL minus DLB after PCH_B rises (0.33-0.40 mV on the extraction)
+     - row pchmux_alone_kick (signoff/mostrim_pchmux.toml); planted fault pchmux_dl_spur
+     - fixed
+   * - LR-7
+     - The rail net of each abutting edge was not stated, and the table gave the pchmux a VSS
+       rail that its schematic lacks
+     - medium
+     - Edges stated: pchmux VDD on both edges, sense amplifier VDD at the top and VSS at the
+       bottom, trim VSS at the top
+     - doc/layout-plan.md; LVS of each leaf
+     - fixed
+   * - LR-8
+     - The plan gave multi-finger sizes as schematic totals, while the kit's generator takes
+       the width of one finger
+     - medium
+     - Per-finger widths in the plan
+     - LVS of each leaf (widths within 1 %)
+     - fixed
+   * - LR-9
+     - The generator's default guard ring around every finger breaks a matched row
+     - medium
+     - Matched rows are drawn with the guard ring off, and the scripts draw the taps
+     - DRC of mostrim_sa
+     - fixed

@@ -189,31 +189,9 @@ set hdr [file join $scratch header.spice]
 set net [file join $scratch cells.spice]
 proc write_inputs {seed} {
     global hdr net scratch
-    set c $::env(PDK_ROOT)/sky130A/libs.tech/combined
-    set f [open $hdr w]
-    puts $f "* tt, as signoff's header\n.param MC_MM_SWITCH=[expr {$seed ? 1 : 0}]\n.param MC_PR_SWITCH=0"
-    puts $f ".param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1"
-    foreach p {continuous/parameters_fet_tt continuous/parameters_res_nom continuous/parameters_cap_nom
-        continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes
-        continuous/models_resistors continuous/models_capacitors corners/tt corners/tt/specialized_cells
-        rescap/res_typical__cap_typical rescap/res_typical__cap_typical__lin} {
-        puts $f ".include $c/$p.spice"
-    }
-    puts $f ".option seed=[expr {$seed ? $seed : 1}]\n.temp 27\n.param vdd=1.8"
-    close $f
-    set o [open $net w]
-    foreach cell {mostrim_bitcell mostrim_pchmux mostrim_wdrv mostrim_sa mostrim_trim} {
-        set p build/cells/$cell.spice
-        if {![file readable $p]} { close $o; error "no $p: run make netlists first" }
-        set i [open $p]; puts $o [read $i]; close $i
-    }
-    close $o
-    # ngspice's settings as signoff gives them to its runs
-    file mkdir [file join $scratch spice]
-    set f [open [file join $scratch spice .spiceinit] w]
-    puts $f "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
-    close $f
-    set ::env(SPICE_USERINIT_DIR) [file join $scratch spice]
+    ::mostrim::kitcells::header $hdr tt 1.8 27 $seed
+    ::mostrim::kitcells::leaves $net
+    ::mostrim::kitcells::spiceinit $scratch
 }
 
 check::case transistors_signs_nominal {

@@ -78,7 +78,7 @@ MNQB nfet QB SB VSS VSS
 EOF
   ;;
   mostrim_trim)
-    echo "S SB TAIL TL4 TL3 TL2 TL1 TL0 TR4 TR3 TR2 TR1 TR0 HL HR SAE VSS VDD"
+    echo "S SB TL4 TL3 TL2 TL1 TL0 TR4 TR3 TR2 TR1 TR0 HL HR SAE VSS VDD"
     echo "MPSAEB pfet SAEB SAE VDD VDD"
     echo "MNSAEB nfet SAEB SAE VSS VSS"
     for k in 4 3 2 1 0 H; do

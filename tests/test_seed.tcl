@@ -11,35 +11,13 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 file mkdir $scratch
 
 # ---- inputs as signoff writes them: a tt header with mismatch on, the leaves
-proc header {path seed} {
-    set c $::env(PDK_ROOT)/sky130A/libs.tech/combined
-    set f [open $path w]
-    puts $f "* tt, mismatch sample $seed\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0"
-    puts $f ".param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1"
-    foreach p {continuous/parameters_fet_tt continuous/parameters_res_nom continuous/parameters_cap_nom
-        continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes
-        continuous/models_resistors continuous/models_capacitors corners/tt corners/tt/specialized_cells
-        rescap/res_typical__cap_typical rescap/res_typical__cap_typical__lin} {
-        puts $f ".include $c/$p.spice"
-    }
-    puts $f ".option seed=$seed\n.temp 27\n.param vdd=1.8"
-    close $f
-    return $path
-}
-set net [file join $scratch cells.spice]
-set o [open $net w]
-foreach cell {mostrim_bitcell mostrim_pchmux mostrim_wdrv mostrim_sa mostrim_trim} {
-    set i [open build/cells/$cell.spice]; puts $o [read $i]; close $i
-}
-close $o
+set net [::mostrim::kitcells::leaves [file join $scratch cells.spice]]
 set kit [::mostrim::kitcells::write {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4
     sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__inv_1
     sky130_fd_sc_hd__dlygate4sd1_1} [file join $scratch kit.spice]]
-set h5 [header [file join $scratch h5.spice] 5]
-set h6 [header [file join $scratch h6.spice] 6]
-file mkdir [file join $scratch spice]
-set f [open [file join $scratch spice .spiceinit] w]; puts $f "set num_threads=1\nset ngbehavior=hsa"; close $f
-set env(SPICE_USERINIT_DIR) [file join $scratch spice]
+set h5 [::mostrim::kitcells::header [file join $scratch h5.spice] tt 1.8 27 5]
+set h6 [::mostrim::kitcells::header [file join $scratch h6.spice] tt 1.8 27 6]
+::mostrim::kitcells::spiceinit $scratch
 
 # The first instance of a deck, continuation lines joined.
 proc first_instance {text} {
