@@ -289,6 +289,10 @@ if {[catch {
 # t(30 mV) by a few picoseconds, and moves each read's launch by the time SAE landed
 # after t(30 mV), until every split at SAE lies within 28.5..31.5 mV. The full run
 # takes the launch moved once more, which cuts the error to about 40 % or less.
+# SAE's own slow edge speeds the bitline before SAE crosses VDD/2, so t(30 mV) follows
+# the launch: near the flip each run's error is 0.2-0.36 of the one before (extracted
+# leaves, tt and ss_cold). From the second run on, the launch moves 1.35 times the
+# error, the sum of that series, which saves one or two timing runs a sample.
 set names {}
 for {set k 0} {$k < $nreads} {incr k} { lappend names t30_$k tsae_$k split_$k }
 set rel [lrepeat $nreads $late]
@@ -297,11 +301,12 @@ for {set n 1} {$n <= 5} {incr n} {
     set fig [simulate timing$n timing $rel $cal_code [expr {$n == 1 ? [reads_only] : $every}] $names]
     incr runs
     set ok [expr {$n > 1}]
+    set gain [expr {$n > 1 ? 1.35 : 1.0}]
     set next {}
     for {set k 0} {$k < $nreads} {incr k} {
         set split [expr {1000 * [dict get $fig split_$k]}]
         if {$split < 28.5 || $split > 31.5} { set ok 0 }
-        lappend next [expr {[lindex $rel $k] - ([dict get $fig tsae_$k] - [dict get $fig t30_$k]) * 1e9}]
+        lappend next [expr {[lindex $rel $k] - $gain * ([dict get $fig tsae_$k] - [dict get $fig t30_$k]) * 1e9}]
     }
     set rel $next
     if {$ok} break

@@ -60,17 +60,21 @@ The figures below come from the whole `.ci/run` of commit 435bc0c in a fresh clo
 - The tests of the project's own code: `make test`.
 
 `make` builds the leaf netlists (xschem), the column netlist, the kit gates' extracted
-views and the RTL; `make bench B=column C=tt` runs one bench at one corner while designing;
-`make cross SEED=N` runs the cal and column benches over 5 processes x 2 supplies x
-2 temperatures outside CI.
+views, the RTL and the drawn leaves (Magic); `make bench B=column C=tt` runs one bench at
+one corner while designing; `make cross SEED=N` runs the cal and column benches over
+5 processes x 2 supplies x 2 temperatures outside CI, with the drawn leaves extracted.
+`$PYTHON_EXE layout/plot.py build/layout/CELL.gds doc/layout_CELL.png 480` draws a leaf's
+picture for the datasheet.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff
 help`). It is the project's sign-off: only its last line **SIGNOFF PASS** is signed off;
 SIGNOFF OPEN means that everything that failed stands in signoff/pending. Besides it:
-ngspice 45 (with d_cosim and Icarus' ivlng), xschem, Icarus Verilog, Yosys with read_slang,
-tclsh 8.6 with tcltest, and the sky130A kit under $PDK_ROOT. CI (.ci/run) installs the
+ngspice 45 (with d_cosim and Icarus' ivlng), xschem, Magic (with the kit's device
+generators), Icarus Verilog, Yosys with read_slang, tclsh 8.6 with tcltest, and the sky130A
+kit under $PDK_ROOT; signoff itself calls KLayout, Magic and Netgen for DRC and LVS, and
+KLayout's Python module draws the layout pictures. CI (.ci/run) installs the
 Debian packages it calls and builds everything from source.
 
 ## Layout of the repository
@@ -80,10 +84,15 @@ cells/      xschem leaves (.sch, .sym); mostrim_column.spice and mostrim_trim.sc
             by cells/gen_column.tcl and cells/gen_trim.tcl
 rtl/        mostrim_cal.sv and the decode table it shares (rtl/mostrim_decode.mem, typed by
             rtl/gen_decode.tcl)
-benches/    Tcl benches (column, cal, trim, drift, cross) and ngspice decks (delay, energy);
+benches/    Tcl benches (column, cal, trim, drift, cross) and ngspice decks (delay, energy,
+            and one a drawn leaf: sa_alone, trim_alone, pchmux_alone);
             benches/lib: the decision engine, the offset extractor, the 1e-9 solver, the Tcl
             SAR, the ngspice pipe; benches/study: the sizing studies behind doc/notes
-signoff/    mostrim.limits.toml (locked copy), mostrim.toml, pending
+layout/     Magic Tcl scripts, one a drawn leaf (mostrim_sa, mostrim_trim, mostrim_pchmux),
+            and plot.py for their pictures
+signoff/    mostrim.limits.toml (locked copy), mostrim.toml, one analog configuration a drawn
+            leaf (mostrim_sa.toml, mostrim_trim.toml, mostrim_pchmux.toml), pending
 tests/      own tests; cases/ (own inputs), fixtures/ (none yet), faults/ (planted-bug patches)
-doc/        datasheet, design_review.rst (the review table), notes/ (design notes and failures)
+doc/        datasheet, layout plan, design_review.rst (the review table), notes/ (design notes
+            and failures), layout pictures
 ```

@@ -63,3 +63,22 @@ each node cut every bit weight by about 40 %. SAE and the trim's SAEB switch eve
 | trim | S minus SB capacitance 0.095 fF at code 0 | the right bank's M wires ran longer beside S than the left bank's beside SB | M wire along the row's middle: 0.031 fF |
 | trim | 0.031 fF | S crossed next to the VSS rail in both bits 4 and 3 | opposite banks flipped in bits 4 and 3: 0.0045 fF (0.001 fF after the second pass) |
 | all | DRC: via enclosures, metal-1 minimum area, diffusion taps at the strip ends | first drawings | pads lengthened on one side, contact strips shortened inside the taps |
+
+## 4. Failure: narrow fingers raised the raw offset
+
+**Seen.** In the whole sign-off run of commit 66c3cf1 (extracted leaves, 40 samples a
+corner), the raw offset's sigma is 5.4-5.6 mV at the five corners, against 3.3-3.6 mV on the
+schematic (run of 435bc0c), and its mean moved to +1.6..+1.9 mV. The raw specification
+figure rose from 20-22 mV to 35-36 mV. It still lies inside the narrowest trim range.
+
+**Cause.** Magic extracts every finger as its own device, and the kit's mismatch model draws
+each one with a width factor that grows as the finger narrows (0.245/W + 0.965 in sigma of
+the threshold). The drawn pull-downs are four fingers of 1.0/0.5 um a side and the PMOS pair
+four fingers of 0.5/0.5 um, where the schematic had one 4.0/0.5 and one 2.0/0.5 device: the
+factor rises from 1.03 to 1.21 for the NMOS and from 1.09 to 1.46 for the PMOS. The mean
+is the drawn asymmetry that is left (S and SB differ by about 0.3 fF in the sense
+amplifier, and MPTOPR and MNSAE's drain sit on one side), which calibration removes.
+
+**Fix, not yet made.** Units of one finger of 2.0/0.5 um (NMOS) and 1.0/0.5 um (PMOS),
+still placed as cross quads with mirrored drains, would bring the factors back to 1.09 and
+1.21.
