@@ -28,30 +28,33 @@ of three decisions a bit before the array may read.
 
 ## Results
 
-Every figure is from the **schematic** (xschem leaves with junction areas, estimated wire
-loads, kit gates extracted from the kit's layout in the benches' own decks). Nothing is
-drawn or extracted yet, and the real-number model is not built. Offsets are decided as in
-use, in a 100 MHz train read from the output latch (doc/notes/decision-engine.md). Rows not
-met are in signoff/pending with their reasons. The datasheet (doc/datasheet.md) gives the
-start-up procedure, the figures per corner and the runs behind them.
+The sense amplifier, its trim and the precharge and mux are drawn in Magic (layout/), and
+every figure below simulates their extracted layouts (capacitance only), with the bit cell
+and write driver as schematics and the kit gates as Magic extracts the kit's layout. The
+real-number model is not built. Offsets are decided as in use, in a 100 MHz train read from
+the output latch (doc/notes/decision-engine.md). Rows not met are in signoff/pending with
+their reasons. The datasheet (doc/datasheet.md) gives the start-up procedure, the figures
+per corner and the runs behind them.
 
-The figures below come from the whole `.ci/run` of commit 435bc0c in a fresh clone
-(SIGNOFF OPEN, every miss in signoff/pending; 5,610 s on 8 cores), unless another run is named.
+The figures below come from the whole `.ci/run` of commit 247ffc4 in a fresh clone
+(7,021 s on 8 cores; the spec check OPEN with every miss in signoff/pending, but the planted fault sa_pulldown_long was not caught, so the run ended SIGNOFF FAIL; see doc/notes/signoff-run.md), unless another run is named.
 
 | row (limit) | figure | state |
 |---|---|---|
-| residual offset after trim (spec <= 16 mV; stretch 10) | 2.7-5.1 mV over the five corners (exact 1e-9 bound 2.7-5.0), 40 samples | met |
-| raw offset before trim (inside the trim range) | 20.3-22.4 mV spec; 28.2 mV inside the narrowest range | met |
-| trim range >= 60 mV | 68.9 tt, 50.6 ss_cold, 76.4 ff_hot, 57.6 fs_hot, 75.1 sf_cold mV | missed at ss_cold and fs_hot |
-| trim step <= 3 mV | 1.9-2.8 mV | met |
-| column function, every corner, 40 samples | every read right; split at SAE 29.5-30.6 mV | met |
+| residual offset after trim (spec <= 16 mV; stretch 10) | 3.4-4.6 mV over the five corners, 40 samples | met |
+| raw offset before trim (inside the trim range) | 34.9-36.3 mV spec; inside the narrowest range (47.7 mV) | met |
+| trim range >= 60 mV | 64.0 tt, 47.7 ss_cold, 71.2 ff_hot, 53.0 fs_hot, 71.8 sf_cold mV | missed at ss_cold and fs_hot |
+| trim step <= 3 mV | 1.8-2.7 mV | met |
+| column function, every corner, 40 samples | every read right (205 runs); split at SAE 29.8-30.4 mV; S-SB at SAE 7.8-17.8 mV | met |
 | calibration cycles <= 48 | 21 | met |
-| sense delay <= 1.5 ns (stretch 1.0), ss_cold | 0.396 ns at -40 C, 0.361 ns at 125 C | met |
-| temperature drift <= 6 mV, 40 samples, tt | 0.77 mV | met |
-| energy per read <= 300 fJ, tt | 545 fJ | missed |
+| sense delay <= 1.5 ns (stretch 1.0), ss_cold | 0.668 ns at -40 C, 0.581 ns at 125 C | met |
+| temperature drift <= 6 mV, 40 samples, tt | 0.96 mV | met |
+| energy per read <= 300 fJ, tt | 922 fJ | missed |
 | decision memory <= 0.3 mV (own row), every sample | 0.11 mV largest | met |
 | column code against the cal bench's (own row, +-1 LSB) | -1..1 | met |
-| model, logic bench, flow, layouts | not built | open |
+| word line above VDD/2 after SAE <= 400 ps (own row), tt | 400.8 ps | missed |
+| drawn leaves: DRC, LVS, own row | no error, match, met (sa, trim, pchmux) | met |
+| model, logic bench, flow | not built | open |
 
 ## Commands
 

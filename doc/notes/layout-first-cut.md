@@ -81,4 +81,7 @@ amplifier, and MPTOPR and MNSAE's drain sit on one side), which calibration remo
 
 **Fix, not yet made.** Units of one finger of 2.0/0.5 um (NMOS) and 1.0/0.5 um (PMOS),
 still placed as cross quads with mirrored drains, would bring the factors back to 1.09 and
-1.21.
+1.21. With dummy poly that has no diffusion under it in place of the dummy devices, such a
+drawing passed the leaf's own configuration (24 devices in the extraction instead of 48,
+0.266 ns decision delay at tt), but it has not been through a whole run, so it is not
+committed.

@@ -39,3 +39,28 @@ after a forced 0.
   and code buffers (doc/notes/column-cost.md).
 
 The first cut took 435 core-minutes in all, with decisions that were not taken as in use.
+
+## 4. The whole run of commit 247ffc4 (extracted leaves)
+
+Since the three leaves were drawn, every bench simulates their extraction. A whole run of
+commit 66c3cf1 was stopped after 56 minutes, when its column runs took 208-260 s each at
+eight at a time: the extracted SAE edge is slower, and its early part speeds the bitline,
+so t(30 mV) followed the launch and the column bench needed four timing runs a sample
+instead of two or three. Commit 247ffc4 moves the launch 1.35 times the error from the
+second timing run on, and every column run of its whole run took three timing runs.
+
+| bench | runs | seconds a run, mean (largest), eight at a time |
+|---|---|---|
+| column | 205 | 172 (217) |
+| cal | 200 | 52-77 by corner (131) |
+| trim | 5 | 470-737 |
+| drift | 40 | 119 |
+
+The whole `.ci/run` took 7,021 s (117 min) on 8 cores, about 930 core-minutes of
+simulation: within 120 minutes on this machine only just, and far over the 180 core-minutes
+that a 2-core machine would need (signoff/pending, ci_two_cores).
+The extracted sense core is slower to simulate than the schematic one: the sense
+amplifier's extraction holds 48 devices against 16 (every finger a device, and 16
+dummies), and the three extractions add 409 capacitors. Single-finger units and dummy
+poly with no device under it would halve the sense amplifier's devices
+(doc/notes/layout-first-cut.md, section 4).

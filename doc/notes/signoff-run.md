@@ -61,3 +61,37 @@ caught by sense_delay) passed. The figures are in doc/datasheet.md, section 4.
 | read_energy | 545 fJ | tt | missed |
 | own rows | decision memory 0.11 mV, trim memory 0.25 mV, code match -1..1 LSB, latch hold 5.31 ns, word-line overlap 379 ps, supply shift 2.13 mV | | met |
 | model_code_*, logic_bench, flow_* | no value | | not built |
+
+## The whole run of commit 247ffc4 (extracted leaves)
+
+`.ci/run` in a fresh clone of commit 247ffc4, with ../shared beside it, CI=true and an
+empty HOME, on this machine (8 cores): 7,021 s of wall time. The tests printed 138 passed,
+0 failed. The three leaf configurations (mostrim_sa, mostrim_trim, mostrim_pchmux) ended
+SIGNOFF PASS, the planted layout fault pchmux_dl_spur caught by its leaf's kick row. In
+signoff/mostrim.toml every failed spec item stood in signoff/pending and the goals passed,
+but the planted fault sa_pulldown_long was not caught, so that configuration ended SIGNOFF
+FAIL and the run exited non-zero.
+
+**Failure: a schematic-only fault on a drawn leaf.** sa_pulldown_long patches only
+cells/mostrim_sa.sch. Every row now simulates the drawn sense amplifier's extraction, so no
+row saw the patch. It stays as a listed miss in signoff/pending. Beside it, sa_tail_narrow
+patches the tail device in the schematic and the layout alike. With that patch applied to a
+copy, `signoff sim signoff/mostrim.toml delay --corner ss_cold` gave no decision inside the
+window at either temperature, so sense_delay failed; the whole fault check was not run
+again, because it reruns the whole spec first (about two hours).
+
+| row | worst figure | where | status |
+|---|---|---|---|
+| residual_offset_mean / sigma | 0.32 / 0.75 mV | ss_cold, ff_hot | met (stretch met) |
+| raw_offset_mean / sigma | 1.89 / 5.64 mV | sf_cold, tt | met |
+| goals | residual spec 4.92 mV, raw spec 36.3 mV, raw inside trim by 11.4 mV | | met |
+| trim_range_positive / negative | 47.7 / 47.8 mV | ss_cold | missed (53.0 at fs_hot) |
+| trim_step | 2.65 mV | ff_hot | met |
+| column_function_typical, column_function | 1 on every run | | met |
+| calibration_cycles | 21 | | met |
+| sense_delay | 0.668 ns | ss_cold, -40 C | met (stretch met) |
+| temperature_drift | 0.96 mV | tt | met |
+| read_energy | 922 fJ | tt | missed |
+| wl_sae_overlap (own) | 400.8 ps | tt | missed |
+| other own rows | decision memory 0.11 mV, trim memory 0.09 mV, code match -1..1 LSB, latch hold 5.38 ns, supply shift 5.11 mV | | met |
+| model_code_*, logic_bench, flow_* | no value | | not built |
