@@ -37,7 +37,11 @@ their reasons. The datasheet (doc/datasheet.md) gives the start-up procedure, th
 per corner and the runs behind them.
 
 The figures below come from the whole `.ci/run` of commit 247ffc4 in a fresh clone
-(7,021 s on 8 cores; the spec check OPEN with every miss in signoff/pending, but the planted fault sa_pulldown_long was not caught, so the run ended SIGNOFF FAIL; see doc/notes/signoff-run.md), unless another run is named.
+(7,021 s on 8 cores), unless another run is named. In that run the spec check was OPEN
+with every miss in signoff/pending, but the planted fault sa_pulldown_long, which patches
+only the schematic, was not caught, so mostrim.toml ended SIGNOFF FAIL. The next commit
+lists that fault as a miss and adds sa_tail_narrow, which patches the schematic and the
+layout alike; no whole run has covered that commit yet (doc/notes/signoff-run.md).
 
 | row (limit) | figure | state |
 |---|---|---|
