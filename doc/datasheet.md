@@ -195,7 +195,7 @@ and its review are in doc/layout-plan.md.
 
 | leaf | size | area | construction |
 |---|---|---|---|
-| mostrim_sa | 10.4 x 25.0 um | 265.5 um2 | pull-downs and PMOS pair each a common-centroid cross quad (A B over B A) with dummies at the row ends, mirror symmetric about the centre line |
+| mostrim_sa | 10.6 x 25.1 um | 265.5 um2 | pull-downs and PMOS pair each a common-centroid cross quad (A B over B A) with dummies at the row ends, mirror symmetric about the centre line |
 | mostrim_trim | 19.2 x 36.6 um | 702.9 um2 | two banks of six legs, mirror images, the bank that loads SB on the SB side |
 | mostrim_pchmux | 13.8 x 11.4 um | 157.3 um2 | mirror image about its centre; DL and DLB merge wires swap tracks at the centre |
 
@@ -206,7 +206,7 @@ those rows from the same run.
 
 | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| decision delay of the sense amplifier alone, +-30 mV (ns) | 0.270 | 0.538 | 0.184 | <= 1.0 |
+| decision delay of the sense amplifier alone, +-30 mV (ns) | 0.269 | 0.537 | 0.184 | <= 1.0 |
 | S minus SB capacitance of the trim at code 0 (fF) | 0.0010 | 0.0010 | 0.0010 | <= 0.1 |
 | DL minus DLB 1 ns after PCH_B rises, equal bitlines (mV) | 0.330 | 0.336 | 0.404 | <= 1.0 |
 
@@ -228,6 +228,10 @@ keep its weight per code (doc/notes/layout-first-cut.md).
 - The trim range is short of 60 mV at the two 1.62 V corners, because the capacitor legs'
   weight follows the supply.
 - The energy per read is over its limit, and the drawn wiring raised it (section 4.5).
+- The three leaf rows (section 5) drive their leaf from ideal sources (50 ps SAE edges, DL
+  and DLB held by sources, 10 fF on S and SB where the drawn trim puts about 20 fF of
+  wiring and devices). They judge the drawn leaf alone; the column benches carry the kit
+  drivers, the source resistances and the real loads.
 - The drawn fingers raised the raw offset's sigma from 3.5 to 5.6 mV; calibration removes it.
 - A near-tie calibration decision can set the output latch after the sampling edge (seen on
   two samples, section 4.3).
