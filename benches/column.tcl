@@ -55,17 +55,6 @@ proc pwl {init changes {e {}}} {
     return "pwl([join $pts { }])"
 }
 
-# The first timing run holds only each read and the operation before it; a write it
-# leaves out is in the cells' initial state instead.
-proc reads_only {} {
-    global ops
-    set keep {}
-    for {set i 0} {$i < [llength $ops]} {incr i} {
-        if {[lindex $ops $i 0] eq "r" || [lindex $ops [expr {$i + 1}] 0] eq "r"} { lappend keep $i }
-    }
-    return $keep
-}
-
 # ---- deck
 # full: the logic in d_cosim calibrates, then the operations from t0.
 # timing: no logic; its pass-through is the same bridges and a digital buffer of the
@@ -225,7 +214,9 @@ proc deck {mode rel code hold} {
             {*}[lmap n $shown {set n v(${n}_r)}]
     }
     append text ".save [join $saves]\n"
-    append text ".options klu\n.control\nset num_threads=1\ntran 20p ${tstop}n 0 ${tmax}n\n"
+    # bypass: a device whose terminals moved less than the tolerances keeps its last
+    # evaluation; a quarter less time, splits within 0.1 mV (doc/notes/run-costs.md)
+    append text ".options klu bypass=1\n.control\nset num_threads=1\ntran 20p ${tstop}n 0 ${tmax}n\n"
     append text [join $meas \n]\n
     if {$mode eq "full"} {
         append text "meas tran tdone when v(cal_done_r)=[expr {$vdd / 2}] rise=1\n"
@@ -254,19 +245,19 @@ proc simulate {name mode rel code hold names} {
     return $fig
 }
 
-# deck only: the timing deck is written to MOSTRIM_COLUMN_DECK and nothing is simulated
-if {[info exists ::env(MOSTRIM_COLUMN_DECK)]} {
-    set f [open $::env(MOSTRIM_COLUMN_DECK) w]
-    puts -nonewline $f [deck timing [lrepeat 4 $late] 0 [reads_only]]
-    close $f
-    exit 0
-}
-
 set nreads 0
 set every {}
 foreach op $ops {
     if {[lindex $op 0] eq "r"} { incr nreads }
     lappend every [llength $every]
+}
+
+# deck only: the timing deck is written to MOSTRIM_COLUMN_DECK and nothing is simulated
+if {[info exists ::env(MOSTRIM_COLUMN_DECK)]} {
+    set f [open $::env(MOSTRIM_COLUMN_DECK) w]
+    puts -nonewline $f [deck timing [lrepeat $nreads $late] 0 $every]
+    close $f
+    exit 0
 }
 
 # ---- the cal bench's search on the same sample
@@ -284,28 +275,30 @@ if {[catch {
 }
 
 # ---- launch
-# The first timing run fires SAE late and gives t(30 mV) and the SAE path's delay.
-# Each further run holds every operation, since a write two cycles back still moves
-# t(30 mV) by a few picoseconds, and moves each read's launch by the time SAE landed
-# after t(30 mV), until every split at SAE lies within 28.5..31.5 mV. The full run
-# takes the launch moved once more, which cuts the error to about 40 % or less.
+# Every timing run holds every operation, since the operations before a read move its
+# t(30 mV). The first fires SAE late and gives t(30 mV) and the SAE path's delay; each
+# further run moves each read's launch by the time SAE landed after t(30 mV).
 # SAE's own slow edge speeds the bitline before SAE crosses VDD/2, so t(30 mV) follows
 # the launch: near the flip each run's error is 0.2-0.36 of the one before (extracted
 # leaves, tt and ss_cold). From the second run on, the launch moves 1.35 times the
-# error, the sum of that series, which saves one or two timing runs a sample.
+# error, the sum of that series. In the whole run of 247ffc4 that step took splits of
+# up to 42 mV to 28.7..30.7 mV in the next timing run at every corner, and the full run
+# after it to 29.8..30.4 mV; so the full run follows the second timing run once every
+# split lies within 25..42 mV, and a further timing run only otherwise. The full run
+# still judges its own splits (29..31 mV, below).
 set names {}
 for {set k 0} {$k < $nreads} {incr k} { lappend names t30_$k tsae_$k split_$k }
 set rel [lrepeat $nreads $late]
 set runs 0
 for {set n 1} {$n <= 5} {incr n} {
-    set fig [simulate timing$n timing $rel $cal_code [expr {$n == 1 ? [reads_only] : $every}] $names]
+    set fig [simulate timing$n timing $rel $cal_code $every $names]
     incr runs
     set ok [expr {$n > 1}]
     set gain [expr {$n > 1 ? 1.35 : 1.0}]
     set next {}
     for {set k 0} {$k < $nreads} {incr k} {
         set split [expr {1000 * [dict get $fig split_$k]}]
-        if {$split < 28.5 || $split > 31.5} { set ok 0 }
+        if {$split < 25.0 || $split > 42.0} { set ok 0 }
         lappend next [expr {[lindex $rel $k] - $gain * ([dict get $fig tsae_$k] - [dict get $fig t30_$k]) * 1e9}]
     }
     set rel $next
@@ -313,7 +306,7 @@ for {set n 1} {$n <= 5} {incr n} {
 }
 
 # ---- full runs
-# A miss moves each launch by the full run's own error, at most twice.
+# A miss moves each launch by 1.35 times the full run's own error, at most twice.
 for {set k 0} {$k < $nreads} {incr k} { lappend names twl_$k ssb_$k q_$k qn_$k qa_$k qan_$k }
 lappend names tdone b_sign b_mag4 b_mag3 b_mag2 b_mag1 b_mag0
 for {set pass 1} {$pass <= 3} {incr pass} {
@@ -324,7 +317,7 @@ for {set pass 1} {$pass <= 3} {incr pass} {
     for {set k 0} {$k < $nreads} {incr k} {
         set split [expr {1000 * [dict get $fig split_$k]}]
         if {$split < 29.0 || $split > 31.0} { set ok 0 }
-        lappend next [expr {[lindex $rel $k] - ([dict get $fig tsae_$k] - [dict get $fig t30_$k]) * 1e9}]
+        lappend next [expr {[lindex $rel $k] - 1.35 * ([dict get $fig tsae_$k] - [dict get $fig t30_$k]) * 1e9}]
     }
     if {$ok} break
     set rel $next

@@ -382,17 +382,18 @@ show. The plan was revised for each finding before drawing.
      - ABBA in one row maps each device onto itself under the mirror, not S onto SB, and its
        shared diffusion gives S two drain diffusions against one for SB
      - high
-     - Both latch pairs are common-centroid cross quads (A B over B A) of two-finger units
-       with the drain in the middle, so the mirror maps every MN1 unit onto an MN2 unit; each
-       unit is its own instance
+     - Both latch pairs are common-centroid cross quads (A B over B A) of single-finger
+       units with mirrored drains (two-finger units in the first cut), so the mirror maps
+       every MN1 unit onto an MN2 unit; each unit is its own instance
      - LVS of mostrim_sa; the extraction's S and SB totals (12.4 and 12.6 fF in the first
-       cut)
+       cut, 11.96 and 12.24 fF with single-finger units)
      - fixed
    * - LR-3
      - Dummies with the gate on VSS and the diffusions on TAIL stay in LVS as an extra device
      - high
-     - Each dummy's gate and both diffusions are tied to one net (TOP in the PMOS quad, VSS
-       in the NMOS quad), so that it is off and LVS drops it as shorted
+     - In the first cut each dummy's gate and both diffusions were tied to one net (TOP in
+       the PMOS quad, VSS in the NMOS quad), so that LVS dropped it as shorted; the dummies
+       are now poly stripes with no diffusion under them, so the extraction holds none
      - LVS of mostrim_sa
      - fixed
    * - LR-4

@@ -87,14 +87,20 @@ proc vtap {type xc y1 y2} {
 # ---------------------------------------------------------------------------
 # Cross quad
 # ---------------------------------------------------------------------------
-# Units of two fingers (drain in the middle), A B over B A, a dummy at each end
-# of each row. Net tracks on metal 2: S at x = -2.05 and +0.8, SB at -0.8 and
-# +2.05, the common node (TAIL or TOP) at x = 0.
+# Single-finger units, A B over B A, drains toward the centre line, sources on
+# a common bar between the rows. Net tracks on metal 2: S at x = -2.05 and
+# +0.8, SB at -0.8 and +2.05; TAIL leaves at x = 0, TOP at -3.6 and +3.6.
 
 # tracks spread to the gate bars' ends, to part S from SB and the drain pads
 set far_track  2.05
 set near_track 0.8
 set thin       0.2
+
+# unit centres; at 1.6 the drain via clears the near track by 0.175
+set unit_x     1.6
+# dummy stripe from the gate: one finger pitch (0.79) would put the poly on
+# the source diffusion's edge, so step out by the poly-to-diffusion spacing
+set dummy_pitch 0.865
 
 proc track {net side} {
     global far_track near_track
@@ -102,15 +108,16 @@ proc track {net side} {
     return [expr {$side < 0 ? -$near_track : $far_track}]
 }
 
-proc quad {prefix type w yq d centre} {
+proc quad {prefix type w yq d} {
+    global unit_x dummy_pitch
     set l      0.5
-    set pitch  [expr {$l + 0.29}]
+    # source and drain columns from the gate centre
+    set half   [expr {($l + 0.29) / 2}]
     # gate contact offset from the diffusion edge
     set offset [expr {$type eq "nfet" ? 0.16 : 0.205}]
     set rows [list \
-        [list [expr {$yq + $d}] top    {dummy A B dummy}] \
-        [list [expr {$yq - $d}] bottom {dummy B A dummy}]]
-    set centres {-3.6 -1.4 1.4 3.6}
+        [list [expr {$yq + $d}] top    {A B}] \
+        [list [expr {$yq - $d}] bottom {B A}]]
     set index 0
     foreach row $rows {
         lassign $row y pads units
@@ -118,60 +125,49 @@ proc quad {prefix type w yq d centre} {
         set gate1  [expr {$y - $toward * ($w / 2 + $offset)}]
         set gate2  [expr {$gate1 - $toward * 0.3}]
         set gatey  [expr {($gate1 + $gate2) / 2}]
-        foreach unit $units x $centres {
-            device ${prefix}$index $type $w $l 2 $pads $x $y
+        foreach unit $units side {-1 1} {
+            set x [expr {$side * $unit_x}]
+            device ${prefix}$index $type $w $l 1 $pads $x $y
             incr index
-            set side [expr {$x < 0 ? -1 : 1}]
-            set outer [expr {$x + $side * $pitch}]
-            set inner [expr {$x - $side * $pitch}]
+            set source [expr {$x + $side * $half}]
+            set drainx [expr {$x - $side * $half}]
 
-            # outer diffusions to the common bar
-            set strips [list $outer $inner]
-            if {$unit eq "dummy"} { lappend strips $x }
-            foreach sx $strips { rect metal1 [expr {$sx - 0.115}] $y [expr {$sx + 0.115}] $yq }
+            # source to the common bar
+            rect metal1 [expr {$source - 0.115}] [expr {min($y, $yq)}] [expr {$source + 0.115}] [expr {max($y, $yq)}]
 
-            # gate bar
-            set left  [expr {$x - 0.625}]
-            set right [expr {$x + 0.625}]
-            if {$unit eq "dummy"} {
-                # dummy gate to its outer diffusion, filling the slot beside the contact
-                if {$side < 0} { set left [expr {$outer - 0.115}] } else { set right [expr {$outer + 0.115}] }
-                set pad [expr {$x + $side * 0.625}]
-                rect metal1 [expr {min($outer - 0.115, $pad)}] $y [expr {max($outer + 0.115, $pad)}] $gatey
-                rect metal1 $left [expr {min($gate1, $gate2)}] $right [expr {max($gate1, $gate2)}]
-                continue
-            }
+            # gate bar out to its track
             if {$unit eq "A"} { set drain S; set gate SB } else { set drain SB; set gate S }
             set gatex [track $gate $side]
-            set left  [expr {min($left, $gatex - 0.13)}]
-            set right [expr {max($right, $gatex + 0.13)}]
+            set left  [expr {min($x - 0.625, $gatex - 0.13)}]
+            set right [expr {max($x + 0.625, $gatex + 0.13)}]
             rect metal1 $left [expr {min($gate1, $gate2)}] $right [expr {max($gate1, $gate2)}]
             via1 $gatex $gatey
 
             # drain to its track
-            set drainx [track $drain $side]
-            via1 $x $y
-            hwire metal2 $y [expr {min($x, $drainx) - 0.1}] [expr {max($x, $drainx) + 0.1}] 0.2
+            set target [track $drain $side]
+            via1 $drainx $y
+            hwire metal2 $y [expr {min($drainx, $target) - 0.1}] [expr {max($drainx, $target) + 0.1}] 0.2
         }
     }
 
-    # common bar, and its via to the centre strap if the node leaves there;
-    # tie the NMOS dummies to the VSS edges instead, to keep TAIL short
-    if {$type eq "nfet"} {
-        hwire metal1 $yq -2.305 2.305 0.2
-        hwire metal1 $yq -5.2 -2.695 0.2
-        hwire metal1 $yq  2.695 5.2 0.2
-    } else {
-        hwire metal1 $yq -4.505 4.505 0.2
+    # dummy poly: one stripe past both rows' sources, no diffusion under it,
+    # tied on the common bar's line to the VSS edge (NMOS) or the TOP bar (PMOS)
+    foreach side {-1 1} {
+        set x [expr {$side * ($unit_x + $dummy_pitch)}]
+        rect poly [expr {$x - $l / 2}] [expr {$yq - $d - $w / 2 - 0.13}] [expr {$x + $l / 2}] [expr {$yq + $d + $w / 2 + 0.13}]
+        rect locali   [expr {$x - 0.085}] [expr {$yq - 0.165}] [expr {$x + 0.085}] [expr {$yq + 0.165}]
+        rect polycont [expr {$x - 0.085}] [expr {$yq - 0.085}] [expr {$x + 0.085}] [expr {$yq + 0.085}]
+        rect viali    [expr {$x - 0.085}] [expr {$yq - 0.085}] [expr {$x + 0.085}] [expr {$yq + 0.085}]
+        rect metal1   [expr {$x - 0.145}] [expr {$yq - 0.115}] [expr {$x + 0.145}] [expr {$yq + 0.115}]
+        if {$type eq "nfet"} { hwire metal1 $yq [expr {min($x, $side * 4.8)}] [expr {max($x, $side * 4.8)}] 0.23 }
     }
-    if {$centre} { via1 0 $yq }
 }
 
 # ---------------------------------------------------------------------------
 # Rails and wells
 # ---------------------------------------------------------------------------
 
-set top 24.9
+set top 27.5
 
 # VSS rail on the bottom edge with its p-tap
 rect metal1 -5.2 0 5.2 0.48
@@ -182,26 +178,26 @@ rect metal1 -5.2 [expr {$top - 0.48}] 5.2 $top
 tap n -4.6 4.6 [expr {$top - 0.24}]
 
 # upper n-well (rows 1 to 3) and lower n-well (output inverters)
-rect nwell -4.9 14.95 4.9 [expr {$top + 0.12}]
+rect nwell -4.9 16.55 4.9 [expr {$top + 0.12}]
 rect nwell -4.7 1.95 4.7 4.6
 
 # VSS down both edges, p-taps beside the NMOS rows
 foreach side {-1 1} {
-    rect metal1 [expr {$side * 4.8}] 0 [expr {$side * 5.2}] 14.85
-    vtap p [expr {$side * 5.0}] 9.0 14.2
+    rect metal1 [expr {$side * 4.8}] 0 [expr {$side * 5.2}] 16.45
+    vtap p [expr {$side * 5.0}] 9.0 15.8
 }
 
 # VDD bars with n-taps inside each well
 hwire metal1 2.42 -4.55 4.55 0.44
 tap n -4.3 4.3 2.42
-hwire metal1 19.7 -4.55 4.55 0.4
-tap n -3.0 3.0 19.7
+hwire metal1 22.3 -4.55 4.55 0.4
+tap n -3.0 3.0 22.3
 
 # VDD straps from the top rail to both bars
 foreach x {-4.4 4.4} {
     vwire metal2 $x 2.29 [expr {$top - 0.11}]
     via1 $x 2.42
-    via1 $x 19.7
+    via1 $x 22.3
     via1 $x [expr {$top - 0.24}]
 }
 
@@ -209,15 +205,22 @@ foreach x {-4.4 4.4} {
 # Latch: PMOS and NMOS cross quads
 # ---------------------------------------------------------------------------
 
-# MN1 and MN2: two units of two 1.0 fingers each; MP1 and MP2: of two 0.5
-quad xmn nfet 1.0 11.2  1.0  1
-quad xmp pfet 0.5 16.55 0.75 0
+# MN1 and MN2: two units of 2.0 each; MP1 and MP2: two units of 1.0
+set tail_bar 12.0
+set top_bar  18.65
+quad xmn nfet 2.0 $tail_bar 1.3
+quad xmp pfet 1.0 $top_bar  1.0
+
+# common bars: TAIL to the centre strap, TOP out to its straps at x = -3.6, +3.6
+hwire metal1 $tail_bar -2.11 2.11 0.2
+via1 0 $tail_bar
+hwire metal1 $top_bar -3.73 3.73 0.2
 
 # S and SB tracks through both quads
-set s_crossing  18.4
-set sb_crossing 19.15
-vwire metal2 -$far_track 8.6  23.19 $thin
-vwire metal2  $far_track 8.6  23.19 $thin
+set s_crossing  21.0
+set sb_crossing 21.75
+vwire metal2 -$far_track 8.6  25.79 $thin
+vwire metal2  $far_track 8.6  25.79 $thin
 vwire metal2 -$near_track 10.05 [expr {$sb_crossing + 0.16}] $thin
 vwire metal2  $near_track 10.05 [expr {$s_crossing + 0.16}]  $thin
 
@@ -238,8 +241,8 @@ foreach x {-0.8 0.8} {
 }
 
 # TAIL strap on the centre line, SAE over it
-vwire metal2 0 3.03 11.35 $thin
-vwire metal3 0 0 22.12
+vwire metal2 0 3.03 [expr {$tail_bar + 0.15}] $thin
+vwire metal3 0 0 24.72
 
 # ---------------------------------------------------------------------------
 # Tail device and TAIL reset
@@ -304,66 +307,65 @@ foreach side {-1 1} name {q qb} {
 # ---------------------------------------------------------------------------
 
 # NMOS half on the centre line between the quads, source to a VSS bar
-device xmnsae nfet 0.5 0.15 1 bottom 0 14.0
-rect metal1 -0.2 13.345 0.2 13.605
-via1 0 13.475 x
-via2 0 13.475 x
-rect metal1 -0.335 14.0 -0.105 14.85
-hwire metal1 14.7 -5.2 5.2
+device xmnsae nfet 0.5 0.15 1 bottom 0 15.6
+rect metal1 -0.2 14.945 0.2 15.205
+via1 0 15.075 x
+via2 0 15.075 x
+rect metal1 -0.335 15.6 -0.105 16.45
+hwire metal1 16.3 -5.2 5.2
 
 # SAEB up the centre line on metal 2, under SAE
-via1 0.22 14.0
-hwire metal2 14.0 -0.15 0.35 0.32
-vwire metal2 0 13.84 21.67 $thin
+via1 0.22 15.6
+hwire metal2 15.6 -0.15 0.35 0.32
+vwire metal2 0 15.44 24.27 $thin
 
-# Take TOP up from the PMOS dummies' gate bars on both sides, because SAEB
-# holds the centre line.
+# TOP up from the common bar on both sides, because SAEB holds the centre line
 foreach x {-3.6 3.6} {
-    via1 $x 17.905
-    vwire metal2 $x 17.745 20.85 $thin
+    via1 $x $top_bar
+    vwire metal2 $x [expr {$top_bar - 0.16}] 23.45 $thin
 }
 
 # enable in two mirrored halves of 1.0, reset beside the left one
-device xmptop0 pfet 1.0  0.15 1 top -2.9 20.7
-device xmptop1 pfet 1.0  0.15 1 top  2.9 20.7
-device xmpsae  pfet 1.0  0.15 1 top  0   20.7
-device xmptopr pfet 0.42 0.15 1 top -4.0 20.41
+device xmptop0 pfet 1.0  0.15 1 top -2.9 23.3
+device xmptop1 pfet 1.0  0.15 1 top  2.9 23.3
+device xmpsae  pfet 1.0  0.15 1 top  0   23.3
+device xmptopr pfet 0.42 0.15 1 top -4.0 23.01
 
 # sources down to the VDD bar
 foreach x {-2.68 -0.22 2.68} {
-    rect metal1 [expr {$x - 0.115}] 19.7 [expr {$x + 0.115}] 20.7
+    rect metal1 [expr {$x - 0.115}] 22.3 [expr {$x + 0.115}] 23.3
 }
-rect metal1 -4.335 19.7 -4.105 20.41
+rect metal1 -4.335 22.3 -4.105 23.01
 
 # TOP: enable and reset drains
 foreach side {-1 1} {
-    via1 [expr {$side * 3.12}] 20.7
-    hwire metal2 20.7 [expr {min($side * 3.12, $side * 3.6) - 0.1}] [expr {max($side * 3.12, $side * 3.6) + 0.1}] $thin
+    via1 [expr {$side * 3.12}] 23.3
+    hwire metal2 23.3 [expr {min($side * 3.12, $side * 3.6) - 0.1}] [expr {max($side * 3.12, $side * 3.6) + 0.1}] $thin
 }
-via1 -3.78 20.41
+via1 -3.78 23.01
 
 # SAEB: inverter drain, then over both tracks on metal 4 to the enable gates
-via1 0.22 20.7
-hwire metal2 20.7 -0.15 0.35 0.32
-hwire metal2 21.52 -0.85 0.85 $thin
+via1 0.22 23.3
+hwire metal2 23.3 -0.15 0.35 0.32
+hwire metal2 24.12 -0.85 0.85 $thin
 foreach x {-0.7 0.7} {
-    via2 $x 21.52
-    via3 $x 21.52
+    via2 $x 24.12
+    via3 $x 24.12
 }
 foreach x {-2.9 2.9} {
-    rect metal1 [expr {$x - 0.2}] 21.39 [expr {$x + 0.2}] 21.65
-    via1 $x 21.52 x
-    via2 $x 21.52 x
-    via3 $x 21.52
+    rect metal1 [expr {$x - 0.2}] 23.99 [expr {$x + 0.2}] 24.25
+    via1 $x 24.12 x
+    via2 $x 24.12 x
+    via3 $x 24.12
 }
-hwire metal4 21.52 -3.09 3.09
+hwire metal4 24.12 -3.09 3.09
 
 # SAE bar: pass gates, reset and inverter gates
-hwire metal1 21.95 -4.15 4.15 $thin
-via1 0 21.95 x
-via2 0 21.95 x
-vwire metal1  0   21.405 21.95 0.29
-vwire metal1 -4.0 20.825 21.95 0.29
+hwire metal1 24.55 -4.15 4.15 $thin
+via1 0 24.55 x
+via2 0 24.55 x
+vwire metal1  0   24.005 24.55 0.29
+vwire metal1 -4.0 23.425 24.55 0.29
 
 # ---------------------------------------------------------------------------
 # Pass pair
@@ -373,21 +375,21 @@ foreach side {-1 1} name {1 2} {
     set near [expr {$side * 2.1}]
     set far  [expr {$side * 3.2}]
     # two single fingers of 1.25
-    device xmpin${name}a pfet 1.25 0.15 1 bottom $near 23.06
-    device xmpin${name}b pfet 1.25 0.15 1 bottom $far  23.06
+    device xmpin${name}a pfet 1.25 0.15 1 bottom $near 25.66
+    device xmpin${name}b pfet 1.25 0.15 1 bottom $far  25.66
 
     # drains: S or SB track
-    via1 [expr {$side * 1.88}] 23.06
-    via1 [expr {$side * 3.42}] 23.06
-    hwire metal2 23.06 [expr {min($side * 3.42, $side * $far_track) - 0.13}] [expr {max($side * 3.42, $side * $far_track) + 0.13}] $thin
+    via1 [expr {$side * 1.88}] 25.66
+    via1 [expr {$side * 3.42}] 25.66
+    hwire metal2 25.66 [expr {min($side * 3.42, $side * $far_track) - 0.13}] [expr {max($side * 3.42, $side * $far_track) + 0.13}] $thin
 
     # sources: DL or DLB bar and strap to the top edge
     foreach sx [list [expr {$side * 2.32}] [expr {$side * 2.98}]] {
-        rect metal1 [expr {$sx - 0.115}] 23.06 [expr {$sx + 0.115}] 24.05
+        rect metal1 [expr {$sx - 0.115}] 25.66 [expr {$sx + 0.115}] 26.65
     }
-    hwire metal1 24.05 [expr {min($side * 3.095, $side * 1.47)}] [expr {max($side * 3.095, $side * 1.47)}]
-    via1 [expr {$side * 1.6}] 24.05
-    vwire metal2 [expr {$side * 1.6}] 23.92 $top
+    hwire metal1 26.65 [expr {min($side * 3.095, $side * 1.47)}] [expr {max($side * 3.095, $side * 1.47)}]
+    via1 [expr {$side * 1.6}] 26.65
+    vwire metal2 [expr {$side * 1.6}] 26.52 $top
 }
 
 # ---------------------------------------------------------------------------

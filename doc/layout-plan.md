@@ -41,19 +41,22 @@ Widths below are per finger, as the kit's generator takes them. Rows from top to
 2. The enable MPTOP (2.0/0.15), the reset MPTOPR (0.42/0.15) and the inner SAE inverter
    (MPSAE/MNSAE) on the centre line, so that SAEB stays a short link on the centre line.
 3. PMOS cross-coupled pair MP1 and MP2 as a common-centroid cross quad: four units, each
-   two fingers of 0.5/0.5 with the drain in the middle and TOP on both outer diffusions,
-   placed A B in the upper row and B A in the lower row (A = MP1, B = MP2), with a dummy
-   unit at each end of each row.
-4. NMOS pull-downs MN1 and MN2 as a cross quad in the same way: four units, each two fingers
-   of 1.0/0.5 with the drain in the middle and TAIL on both outer diffusions, A B over B A
-   (A = MN1, B = MN2), with a dummy unit at each end of each row.
-5. Tail device MNTAIL (two fingers of 2.0/0.15) on the centre line below the quad.
+   one finger of 1.0/0.5 with its drain toward the centre line and TOP on a common bar
+   between the two rows, placed A B in the upper row and B A in the lower row (A = MP1,
+   B = MP2), with a dummy poly stripe past each end of the rows.
+4. NMOS pull-downs MN1 and MN2 as a cross quad in the same way: four units, each one finger
+   of 2.0/0.5 with TAIL on the common bar, A B over B A (A = MN1, B = MN2), with a dummy poly
+   stripe past each end.
+5. Tail device MNTAIL in two mirrored halves of 2.0/0.15 about the centre line below the quad.
 6. Output inverters (MPQ/MNQ on the S side, MPQB/MNQB mirrored on the SB side) and the
    TAIL reset MPTAILR (0.42/0.15) on the centre line.
 
-A dummy's gate and both diffusions are tied to one net, so that it is off and LVS drops it as
-shorted: TOP in the PMOS quad, and VSS in the NMOS quad, which lets the TAIL bar end at the
-last real device. The mirror maps each A
+A dummy stripe is poly with no diffusion under it, tied to TOP in the PMOS quad and to VSS in
+the NMOS quad, so that each row ends in poly rather than at a unit's open side and the
+extraction holds no dummy device; the mirror gives both units of a row the same
+neighbours. (The first drawing had two-finger units of 1.0/0.5 and
+0.5/0.5 with dummy devices: 48 extracted devices, and the kit's mismatch model raised the raw
+offset's sigma for the narrow fingers; doc/notes/layout-first-cut.md, section 4.) The mirror maps each A
 unit onto a B unit, so S and SB see the same drain diffusion, the same gate wiring and the
 same neighbours. The cross-coupled gates are routed so that the S-to-gate-of-MN2 route is
 the mirror image of the SB-to-gate-of-MN1 route. TAIL runs on metal 2 along the centre line

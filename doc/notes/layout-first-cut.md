@@ -79,9 +79,14 @@ factor rises from 1.03 to 1.21 for the NMOS and from 1.09 to 1.46 for the PMOS. 
 is the drawn asymmetry that is left (S and SB differ by about 0.3 fF in the sense
 amplifier, and MPTOPR and MNSAE's drain sit on one side), which calibration removes.
 
-**Fix, not yet made.** Units of one finger of 2.0/0.5 um (NMOS) and 1.0/0.5 um (PMOS),
-still placed as cross quads with mirrored drains, would bring the factors back to 1.09 and
-1.21. With dummy poly that has no diffusion under it in place of the dummy devices, such a
-drawing passed the leaf's own configuration (24 devices in the extraction instead of 48,
-0.266 ns decision delay at tt), but it has not been through a whole run, so it is not
-committed.
+**Fix.** The cross quads are now units of one finger of 2.0/0.5 um (NMOS) and 1.0/0.5 um
+(PMOS), still A B over B A with mirrored drains, which bring the factors back to 1.09 and
+1.21. Dummy poly with no diffusion under it takes the place of the dummy devices, so the
+extraction holds 24 devices instead of 48 (layout/mostrim_sa.tcl; doc/layout-plan.md,
+section 3). The leaf passes its own configuration (`signoff run signoff/mostrim_sa.toml`:
+DRC, LVS, decision delay), and its area grew from 265.5 to 293.1 um2 (10.59 x 27.68 um).
+At tt over the 40 samples (`signoff sim signoff/mostrim.toml cal --corner tt --samples 40`,
+extracted leaves) the raw offset's sigma is 4.3 mV and its mean +1.2 mV, against 5.4-5.6 mV
+and +1.6..+1.9 mV at the five corners in the whole run of 247ffc4; the residual's sigma is
+0.63 mV. The figures of the whole run are in
+doc/notes/signoff-run.md.

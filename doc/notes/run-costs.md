@@ -64,3 +64,41 @@ amplifier's extraction holds 48 devices against 16 (every finger a device, and 1
 dummies), and the three extractions add 409 capacitors. Single-finger units and dummy
 poly with no device under it would halve the sense amplifier's devices
 (doc/notes/layout-first-cut.md, section 4).
+
+## 5. Cuts after the whole run of 247ffc4
+
+Each figure below is the user CPU time of one ngspice run under /usr/bin/time, with
+signoff's own .spiceinit (`set ngbehavior=hsa`, `set ng_nomodcheck` and the rest, as
+signoff writes it for its runs), on decks that `signoff sim signoff/mostrim.toml column
+--corner tt --samples 0` wrote at commit b4e1249 (nominal die, extracted leaves). Other
+simulations ran on the machine at the same time, so the pairs are compared with each other
+and not with section 4.
+
+**Device bypass in the column decks.** With `.options bypass=1`, a device whose terminals
+moved less than the tolerances keeps its last evaluation.
+
+| deck | without (s) | with (s) | splits at SAE, largest change |
+|---|---|---|---|
+| full run (291 ns, 2,795 equations, 4,786 time points) | 62.8 | 43.2 | 0.08 mV |
+| second timing run (78 ns) | 17.8 | 14.7 | 0.04 mV |
+
+The offset decks of benches/lib/decide.tcl run at reltol 1e-4, where bypass saved nothing
+(the cal bench at tt took 28.9 s without and 29.6 s with it, with the same raw offset,
+residual and code), so they keep the default.
+
+**Start-up.** Under signoff's .spiceinit an ngspice start costs about 2 s on the column's
+deck (`ngbehavior=hsa` shortens the kit's parameter expansion from about 6.5 s to 1.2 s), so
+joining runs into one session would save little; it was not done.
+
+**Two timing runs instead of three.** The first timing run held only each read and the
+operation before it, so read 0 followed another history than in the later runs: its split
+in the second timing run was 35.7-42.0 mV against 30.1-35.2 mV for reads 1-3 (whole run of
+247ffc4), and every sample needed a third timing run. Every timing run now holds every
+operation, and the full run follows the second timing run once every split there lies
+within 25..42 mV (benches/column.tcl). At tt, ss_cold and sf_cold on the nominal die (with
+the two-finger sense amplifier of section 4) each column run took two timing runs and one
+full run, with splits of 29.66-30.30 mV in the full run.
+
+**Single-finger sense amplifier.** The drawn sense amplifier's extraction holds 24 devices
+instead of 48 (doc/notes/layout-first-cut.md, section 4), which shortens every deck that
+holds it.
