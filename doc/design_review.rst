@@ -335,9 +335,10 @@ its own, and reported the findings below.
      - The output latch's set window stays open past the sampling edge by the SAE path
        (161 ps at ff_hot); the own row held only tt
      - medium
-     - The row now holds the five corners; a set window closed before the sampling edge is
-       not built
-     - own row latch_hold_margin; signoff/pending
+     - The row now holds the five corners on the nominal die; a set window closed before
+       the sampling edge is not built. On the extracted leaves a near-tie decision of one
+       sample set the latch 0.011 ns after the edge (tt sample 9, whole run of 8e94608)
+     - own row latch_hold_margin; signoff/pending (crossings)
      - open
    * - RV-7
      - The residual is bisected at the Tcl search's code on the sense core, which may

@@ -36,27 +36,28 @@ the output latch (doc/notes/decision-engine.md). Rows not met are in signoff/pen
 their reasons. The datasheet (doc/datasheet.md) gives the start-up procedure, the figures
 per corner and the runs behind them.
 
-The figures below come from the whole `.ci/run` of commit 247ffc4 in a fresh clone
-(7,021 s on 8 cores), unless another run is named. In that run the spec check was OPEN
-with every miss in signoff/pending, but the planted fault sa_pulldown_long, which patches
-only the schematic, was not caught, so mostrim.toml ended SIGNOFF FAIL. The next commit
-lists that fault as a miss and adds sa_tail_narrow, which patches the schematic and the
-layout alike; no whole run has covered that commit yet (doc/notes/signoff-run.md).
+The figures below come from the whole `.ci/run` of commit 8e94608 in a fresh clone
+(4,972 s on 8 cores, about 640 core-minutes of simulation). In that run the two planted
+faults on drawn leaves (sa_tail_narrow, pchmux_dl_spur) were caught; sa_pulldown_long,
+which patches only the schematic, was not, and stands in signoff/pending as a listed miss.
+mostrim.toml ended SIGNOFF OPEN, with every miss in signoff/pending, and the three leaf
+configurations SIGNOFF PASS (doc/notes/signoff-run.md). CI is still far over its budget for
+a 2-core machine (signoff/pending, ci_two_cores; doc/notes/run-costs.md).
 
 | row (limit) | figure | state |
 |---|---|---|
-| residual offset after trim (spec <= 16 mV; stretch 10) | 3.4-4.6 mV over the five corners, 40 samples | met |
-| raw offset before trim (inside the trim range) | 34.9-36.3 mV spec; inside the narrowest range (47.7 mV) | met |
-| trim range >= 60 mV | 64.0 tt, 47.7 ss_cold, 71.2 ff_hot, 53.0 fs_hot, 71.8 sf_cold mV | missed at ss_cold and fs_hot |
+| residual offset after trim (spec <= 16 mV; stretch 10) | 3.4-4.5 mV over the five corners, 40 samples | met |
+| raw offset before trim (inside the trim range) | 26.9-27.6 mV spec; inside the narrowest range (46.5 mV) by 18.6 mV | met |
+| trim range >= 60 mV | 62.4 tt, 46.5 ss_cold, 69.5 ff_hot, 51.3 fs_hot, 68.2 sf_cold mV (the shorter side) | missed at ss_cold and fs_hot |
 | trim step <= 3 mV | 1.8-2.7 mV | met |
-| column function, every corner, 40 samples | every read right (205 runs); split at SAE 29.8-30.4 mV; S-SB at SAE 7.8-17.8 mV | met |
+| column function, every corner, 40 samples | every read right (205 runs); split at SAE 29.4-30.9 mV; S-SB at SAE 7.7-17.4 mV | met |
 | calibration cycles <= 48 | 21 | met |
-| sense delay <= 1.5 ns (stretch 1.0), ss_cold | 0.668 ns at -40 C, 0.581 ns at 125 C | met |
-| temperature drift <= 6 mV, 40 samples, tt | 0.96 mV | met |
-| energy per read <= 300 fJ, tt | 922 fJ | missed |
-| decision memory <= 0.3 mV (own row), every sample | 0.11 mV largest | met |
+| sense delay <= 1.5 ns (stretch 1.0), ss_cold | 0.639 ns at -40 C, 0.562 ns at 125 C | met |
+| temperature drift <= 6 mV, 40 samples, tt | 1.02 mV | met |
+| energy per read <= 300 fJ, tt | 931 fJ | missed |
+| decision memory <= 0.3 mV (own row), every sample | 0.08 mV largest | met |
 | column code against the cal bench's (own row, +-1 LSB) | -1..1 | met |
-| word line above VDD/2 after SAE <= 400 ps (own row), tt | 400.8 ps | missed |
+| word line above VDD/2 after SAE <= 400 ps (own row), tt | 400.6 ps | missed |
 | drawn leaves: DRC, LVS, own row | no error, match, met (sa, trim, pchmux) | met |
 | model, logic bench, flow | not built | open |
 

@@ -83,29 +83,35 @@ the output latch at the next rising edge, after a decision before it. Each misma
 runs the calibration's search on transistors, bisects the raw offset at code 0, and takes
 the residual at the code found as the centre of the flips after a forced 1 and after a
 forced 0. The specification figure is |mean| + 6.109 sigma of the 40 fixed-seed samples.
-The table gives the whole sign-off run of commit 247ffc4 (`.ci/run` in a fresh clone,
+The table gives the whole sign-off run of commit 8e94608 (`.ci/run` in a fresh clone,
 extracted leaves). The exact 1e-9 bound is the solver's (`tclsh benches/spec_signoff.tcl`
 on that run's values), which sign-off's |mean| + 6.109 sigma never undercuts.
 
 | corner | tt | ss_cold | ff_hot | fs_hot | sf_cold | limit |
 |---|---|---|---|---|---|---|
-| raw offset mean (mV) | 1.86 | 1.59 | 1.87 | 1.68 | 1.89 | |
-| raw offset sigma (mV) | 5.64 | 5.52 | 5.40 | 5.56 | 5.60 | 32.74 |
-| raw offset specification (mV) | 36.3 | 35.3 | 34.9 | 35.7 | 36.1 | inside the trim range |
-| residual mean (mV) | -0.14 | 0.32 | 0.01 | -0.06 | -0.15 | +-16 |
-| residual sigma (mV) | 0.61 | 0.50 | 0.75 | 0.62 | 0.67 | 2.619 (1.637 stretch) |
-| residual specification (mV) | 3.89 | 3.39 | 4.62 | 3.87 | 4.27 | 16 (10 stretch) |
-| residual, exact 1e-9 bound (mV) | 3.83 | 3.34 | 4.61 | 3.82 | 4.20 | |
-| raw offset, exact 1e-9 bound (mV) | 35.7 | 34.7 | 34.3 | 35.1 | 35.5 | |
-| codes found | -6..5 | -8..8 | -5..4 | -7..6 | -5..5 | |
-| decision memory, largest (mV) | 0.08 | 0.11 | 0.08 | 0.08 | 0.08 | 0.3 (own row) |
-| unresolved band, widest (mV) | 0.08 | 0.67 | 0 | 0.08 | 0.37 | |
+| raw offset mean (mV) | 1.18 | 0.89 | 1.44 | 1.06 | 1.21 | |
+| raw offset sigma (mV) | 4.32 | 4.25 | 4.18 | 4.28 | 4.29 | 32.74 |
+| raw offset specification (mV) | 27.6 | 26.9 | 27.0 | 27.2 | 27.4 | inside the trim range |
+| residual mean (mV) | 0.02 | 0.23 | 0.04 | -0.18 | 0.14 | +-16 |
+| residual sigma (mV) | 0.63 | 0.53 | 0.73 | 0.53 | 0.68 | 2.619 (1.637 stretch) |
+| residual specification (mV) | 3.90 | 3.49 | 4.51 | 3.43 | 4.31 | 16 (10 stretch) |
+| residual, exact 1e-9 bound (mV) | 3.88 | 3.43 | 4.47 | 3.38 | 4.24 | |
+| raw offset, exact 1e-9 bound (mV) | 27.1 | 26.4 | 26.5 | 26.8 | 27.0 | |
+| codes found | -4..6 | -6..8 | -4..5 | -5..7 | -4..5 | |
+| decision memory, largest (mV) | 0.07 | 0.08 | 0.08 | 0.04 | 0.08 | 0.3 (own row) |
+| unresolved band, widest (mV) | 0.08 | 0.62 | 0 | 0.08 | 0.16 | |
+
+Sign-off's goals take the worst mean and the worst sigma over the corners together: a
+residual specification of 4.70 mV and a raw one of 27.85 mV, 18.65 mV inside the narrowest
+trim range.
 
 On the schematic (run of commit 435bc0c) the raw offset's sigma was 3.3-3.6 mV and its mean
--0.1 mV. The drawn pull-downs and PMOS pair are fingers of 1.0 and 0.5 um, which the kit's
-mismatch model draws wider apart than one wide device, and the drawn asymmetry that is left
-adds about +1.7 mV of mean (doc/notes/layout-first-cut.md). Calibration removes both: the
-residual is as small as on the schematic.
+-0.1 mV. The drawn pull-downs and PMOS pair are single fingers of 2.0/0.5 and 1.0/0.5 um,
+which the kit's mismatch model still draws a little wider apart than the schematic's one
+4.0/0.5 and one 2.0/0.5 device, and the drawn asymmetry that is left adds about +1 mV of
+mean. With the first drawing's fingers of 1.0 and 0.5 um the sigma was 5.4-5.6 mV (run of
+247ffc4; doc/notes/layout-first-cut.md). Calibration removes both: the residual is as small
+as on the schematic.
 
 ### 4.2 Trim
 
@@ -115,13 +121,13 @@ from the same run.
 
 | corner | tt | ss_cold | ff_hot | fs_hot | sf_cold | limit |
 |---|---|---|---|---|---|---|
-| range + (mV) | 64.0 | 47.7 | 71.2 | 53.0 | 71.8 | >= 60 |
-| range - (mV) | 64.1 | 47.8 | 71.3 | 53.3 | 72.0 | >= 60 |
-| LSB (mV) | 2.07 | 1.54 | 2.30 | 1.72 | 2.32 | |
-| largest step (mV) | 2.34 | 1.81 | 2.65 | 2.00 | 2.64 | <= 3 |
+| range + (mV) | 62.4 | 46.5 | 69.5 | 51.4 | 68.2 | >= 60 |
+| range - (mV) | 62.5 | 46.5 | 69.6 | 51.3 | 68.4 | >= 60 |
+| LSB (mV) | 2.01 | 1.50 | 2.24 | 1.66 | 2.20 | |
+| largest step (mV) | 2.28 | 1.78 | 2.70 | 2.00 | 2.51 | <= 3 |
 | offset at code 0, nominal die (mV) | 1.08 | 0.78 | 1.27 | 0.98 | 1.17 | |
-| unresolved band, widest (mV) | 0.08 | 0.85 | 0 | 0.08 | 0.10 | |
-| decision memory, largest (mV) | 0.06 | 0 | 0.06 | 0.09 | 0 | 0.3 (own row) |
+| unresolved band, widest (mV) | 0.08 | 0.63 | 0 | 0.30 | 0.05 | |
+| decision memory, largest (mV) | 0.03 | 0.05 | 0.06 | 0.28 | 0.06 | 0.3 (own row) |
 
 The weight of a capacitor leg follows the supply, so the range is short at the two 1.62 V
 corners (signoff/pending). The capacitors are 1.7 times as wide as on the schematic, which
@@ -142,29 +148,30 @@ samples and the nominal die at each corner, from the same run.
 |---|---|---|---|---|---|---|
 | reads right (runs) | 41 of 41 | 41 of 41 | 41 of 41 | 41 of 41 | 41 of 41 | all |
 | calibration cycles | 21 | 21 | 21 | 21 | 21 | <= 48 |
-| split at SAE (mV) | 29.8-30.3 | 29.8-30.3 | 29.8-30.4 | 29.8-30.2 | 29.9-30.4 | 29-31 |
-| S-SB at SAE, least (mV) | 12.4 | 8.4 | 13.4 | 16.6 | 7.8 | budget 12 |
-| S-SB at SAE, nominal die (mV) | 13.2 | 10.0 | 14.7 | 17.8 | 9.4 | budget 12 |
-| column code minus cal bench code (LSB) | 0..1 | -1..1 | -1..0 | -1..1 | 0 | +-1 (own row) |
-| latch hold margin, nominal die (ns) | 5.45 | 5.72 | 5.38 | 5.54 | 5.41 | >= 0.2 (own row) |
-| latch hold margin, least over samples (ns) | 0.06 | 5.68 | 5.36 | 0.13 | 5.38 | |
-| word line above VDD/2 after SAE, nominal die (ps) | 400.8 | 689.6 | 308.8 | 508.8 | 324.7 | <= 400 at tt (own row) |
+| split at SAE (mV) | 29.7-30.4 | 29.7-30.9 | 29.7-30.4 | 29.6-30.2 | 29.4-30.5 | 29-31 |
+| S-SB at SAE, least (mV) | 12.3 | 8.8 | 13.0 | 16.8 | 7.7 | budget 12 |
+| S-SB at SAE, nominal die (mV) | 13.0 | 10.0 | 13.8 | 17.4 | 8.7 | budget 12 |
+| column code minus cal bench code (LSB) | -1..1 | -1..1 | -1..0 | 0..1 | 0..1 | +-1 (own row) |
+| latch hold margin, nominal die (ns) | 5.45 | 5.72 | 5.38 | 5.55 | 5.41 | >= 0.2 (own row) |
+| latch hold margin, least over samples (ns) | 0.011 | 5.68 | 5.36 | 0.20 | 5.38 | |
+| word line above VDD/2 after SAE, nominal die (ps) | 400.6 | 688.9 | 308.9 | 507.5 | 323.8 | <= 400 at tt (own row) |
 
-On two samples (tt sample 7 and one at fs_hot) a calibration decision near its flip
-resolved so late that the output latch changed 0.06 and 0.13 ns after the sampling edge.
+On two samples (tt sample 9 and one at fs_hot) a calibration decision near its flip
+resolved so late that the output latch changed 0.011 and 0.20 ns after the sampling edge.
 The own row holds the nominal die only, and the set window that would close before the
 sampling edge is not built (review finding RV-6). S and SB carry the drawn wiring, so
 the split that reaches them at SAE is lower than on the schematic (section 4.5).
+
 ### 4.4 Speed, drift and energy
 
 The figures below come from the same run.
 
 | figure | value | limit | bench |
 |---|---|---|---|
-| sense delay, 30 mV, ss_cold, -40 C / 125 C | 0.668 / 0.581 ns | <= 1.5 (1.0 stretch) | delay (reads of both signs back to back) |
-| offset shift, code found at 27 C held at -40 and 125 C, 40 samples at tt | 0.96 mV largest | <= 6 | drift |
-| offset shift, code found at one supply end held at the other, 40 samples at tt | 5.11 mV largest | <= 6 (own row) | drift |
-| energy per read, tt | 922 fJ: column 644, SAE driver 216, PCH_B driver 62 | <= 300 | energy |
+| sense delay, 30 mV, ss_cold, -40 C / 125 C | 0.639 / 0.562 ns | <= 1.5 (1.0 stretch) | delay (reads of both signs back to back) |
+| offset shift, code found at 27 C held at -40 and 125 C, 40 samples at tt | 1.02 mV largest | <= 6 | drift |
+| offset shift, code found at one supply end held at the other, 40 samples at tt | 5.14 mV largest | <= 6 (own row) | drift |
+| energy per read, tt | 931 fJ: column 651, SAE driver 217, PCH_B driver 62 | <= 300 | energy |
 
 ### 4.5 Loads
 
@@ -176,10 +183,10 @@ well over the plan's 40 fF a node.
 
 | net | sense amplifier (fF) | trim (fF) | pchmux (fF) |
 |---|---|---|---|
-| S, SB | 11.6, 11.9 | 9.8, 9.8 | |
-| SAE | 8.0 | 15.6 | |
-| SAEB (inner, each leaf its own) | 4.0 | 14.1 | |
-| TAIL, TOP | 6.3, 6.8 | | |
+| S, SB | 12.0, 12.2 | 9.8, 9.8 | |
+| SAE | 8.3 | 15.6 | |
+| SAEB (inner, each leaf its own) | 4.1 | 14.1 | |
+| TAIL, TOP | 6.3, 5.8 | | |
 | DL, DLB | 1.2, 1.2 | | 9.4, 9.4 |
 | PCH_B | | | 7.4 |
 
@@ -195,7 +202,7 @@ and its review are in doc/layout-plan.md.
 
 | leaf | size | area | construction |
 |---|---|---|---|
-| mostrim_sa | 10.6 x 25.1 um | 265.5 um2 | pull-downs and PMOS pair each a common-centroid cross quad (A B over B A) with dummies at the row ends, mirror symmetric about the centre line |
+| mostrim_sa | 10.6 x 27.7 um | 293.1 um2 | pull-downs and PMOS pair each a common-centroid cross quad (A B over B A) of single-finger units with dummy poly at the row ends, mirror symmetric about the centre line |
 | mostrim_trim | 19.2 x 36.6 um | 702.9 um2 | two banks of six legs, mirror images, the bank that loads SB on the SB side |
 | mostrim_pchmux | 13.8 x 11.4 um | 157.3 um2 | mirror image about its centre; DL and DLB merge wires swap tracks at the centre |
 
@@ -206,7 +213,7 @@ those rows from the same run.
 
 | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| decision delay of the sense amplifier alone, +-30 mV (ns) | 0.269 | 0.537 | 0.184 | <= 1.0 |
+| decision delay of the sense amplifier alone, +-30 mV (ns) | 0.266 | 0.510 | 0.185 | <= 1.0 |
 | S minus SB capacitance of the trim at code 0 (fF) | 0.0010 | 0.0010 | 0.0010 | <= 0.1 |
 | DL minus DLB 1 ns after PCH_B rises, equal bitlines (mV) | 0.330 | 0.336 | 0.404 | <= 1.0 |
 
@@ -232,7 +239,8 @@ keep its weight per code (doc/notes/layout-first-cut.md).
   and DLB held by sources, 10 fF on S and SB where the drawn trim puts about 20 fF of
   wiring and devices). They judge the drawn leaf alone; the column benches carry the kit
   drivers, the source resistances and the real loads.
-- The drawn fingers raised the raw offset's sigma from 3.5 to 5.6 mV; calibration removes it.
+- The drawn sense amplifier raised the raw offset's sigma from 3.5 to 4.3 mV (5.6 mV with the
+  first drawing's narrow fingers); calibration removes it.
 - A near-tie calibration decision can set the output latch after the sampling edge (seen on
   two samples, section 4.3).
 - On the schematic, the cal and column benches were also run over 5 processes x 2 supplies x 2 temperatures

@@ -102,3 +102,34 @@ full run, with splits of 29.66-30.30 mV in the full run.
 **Single-finger sense amplifier.** The drawn sense amplifier's extraction holds 24 devices
 instead of 48 (doc/notes/layout-first-cut.md, section 4), which shortens every deck that
 holds it.
+
+**The whole run of 8e94608.** `.ci/run` in a fresh clone took 4,972 s on 8 cores, against
+7,021 s for 247ffc4. Each run's time is taken as in section 4, eight runs at a time.
+
+| bench | runs | seconds a run, mean (largest) | core-minutes | 247ffc4 |
+|---|---|---|---|---|
+| column | 205 | 105.6 (148.3) | 361 | 569 |
+| cal | 205 | 50.5 (95.8) | 173 | 215 |
+| drift | 40 | 109.3 (139.8) | 73 | 80 |
+| trim | 5 | 403 (505) | 34 | 48 |
+| total | | | about 640 | about 910 |
+
+Every column run took two timing runs and one full run, and every split of the full runs
+lay within 29.4-30.9 mV.
+
+## 6. Why 180 core-minutes is out of reach
+
+Three recorded attempts cut the cost: the cuts of section 3 (commit 435bc0c, 700
+core-minutes with the schematic leaves), the launch gain of section 4 (commit 247ffc4, 930
+with the extracted leaves), and the cuts of section 5 (commit 8e94608, 640). The locked rows
+set a floor under any further cut. column_function asks for 205 column runs, each of which
+must calibrate with the logic acting (21 cycles) and then write and read (8 operations): a
+full run of the 2,795-equation column alone took 43 s with bypass (section 5), so 205 of
+them cost about 150 core-minutes before any timing run places SAE. The offset rows ask for
+205 cal runs of at least 56 cycles of the sense core each, at about 0.55 s a cycle (a 100 ns
+transient of the 1,310-equation decision deck took 5.5-6.0 s of analysis time, with two
+other runs on the machine), about 100 core-minutes. Those two alone exceed 180 core-minutes, before the drift and trim
+benches. On a 2-core machine the whole CI would take four to five hours. What would reach the
+bound is a faster simulator or judging these rows on the real-number model instead of
+transistors, which the specification does not allow for them; so ci_two_cores stays in
+signoff/pending with its best figure.

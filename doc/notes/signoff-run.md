@@ -95,3 +95,38 @@ again, because it reruns the whole spec first (about two hours).
 | wl_sae_overlap (own) | 400.8 ps | tt | missed |
 | other own rows | decision memory 0.11 mV, trim memory 0.09 mV, code match -1..1 LSB, latch hold 5.38 ns, supply shift 5.11 mV | | met |
 | model_code_*, logic_bench, flow_* | no value | | not built |
+
+## The whole run of commit 8e94608 (single-finger sense amplifier, two timing runs)
+
+`.ci/run` in a fresh clone of commit 8e94608, with ../shared beside it, CI=true and an
+empty HOME, on this machine (8 cores): 4,972 s of wall time, about 640 core-minutes of
+simulation (doc/notes/run-costs.md, section 5). The tests printed 138 passed, 0 failed.
+The three leaf configurations ended SIGNOFF PASS, with the planted layout fault
+pchmux_dl_spur caught. signoff/mostrim.toml ended SIGNOFF OPEN: every failed spec item
+stood in signoff/pending and the goals passed. Of the two planted circuit faults,
+sa_tail_narrow (schematic and layout alike) was caught by sense_delay; sa_pulldown_long
+(schematic only) was not, as in the run before, and stands in signoff/pending.
+
+| row | worst figure | where | status |
+|---|---|---|---|
+| residual_offset_mean / sigma | 0.23 / 0.73 mV | ss_cold, ff_hot | met (stretch met) |
+| raw_offset_mean / sigma | 1.44 / 4.32 mV | ff_hot, tt | met |
+| goals | residual spec 4.70 mV, raw spec 27.85 mV, raw inside trim by 18.65 mV | | met |
+| trim_range_positive / negative | 46.5 / 46.5 mV | ss_cold | missed (51.4 / 51.3 at fs_hot) |
+| trim_step | 2.70 mV | ff_hot | met |
+| column_function_typical, column_function | 1 on every run | | met |
+| calibration_cycles | 21 | | met |
+| sense_delay | 0.639 ns | ss_cold, -40 C | met (stretch met) |
+| temperature_drift | 1.02 mV | tt sample 15 | met |
+| read_energy | 931 fJ | tt | missed |
+| wl_sae_overlap (own) | 400.6 ps | tt | missed |
+| other own rows | decision memory 0.08 mV, trim memory 0.28 mV, code match -1..1 LSB, latch hold 5.38 ns, supply shift 5.14 mV | | met |
+| model_code_*, logic_bench, flow_* | no value | | not built |
+
+Against the run of 247ffc4, the single-finger sense amplifier lowered the raw offset's
+sigma from 5.4-5.6 to 4.2-4.3 mV and its mean from +1.6..+1.9 to +0.9..+1.4 mV, and the raw
+specification from 34.9-36.3 to 26.9-27.6 mV. Its S and SB carry about 0.3 fF more wiring
+(12.0 and 12.2 fF), and the trim range fell by 1.2-3.6 mV at each corner. Every column run
+took two timing runs and one full run. On tt sample 9 a near-tie calibration decision set
+the output latch 0.011 ns after the sampling edge (review finding RV-6; the own row holds
+the nominal die, 5.38 ns at least).
