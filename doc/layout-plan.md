@@ -56,7 +56,8 @@ the NMOS quad, so that each row ends in poly rather than at a unit's open side a
 extraction holds no dummy device; the mirror gives both units of a row the same
 neighbours. (The first drawing had two-finger units of 1.0/0.5 and
 0.5/0.5 with dummy devices: 48 extracted devices, and the kit's mismatch model raised the raw
-offset's sigma for the narrow fingers; doc/notes/layout-first-cut.md, section 4.) The mirror maps each A
+offset's sigma for the narrow fingers; doc/notes/layout-first-cut.md, section 4. This
+revision of section 3 was not put to a second independent review.) The mirror maps each A
 unit onto a B unit, so S and SB see the same drain diffusion, the same gate wiring and the
 same neighbours. The cross-coupled gates are routed so that the S-to-gate-of-MN2 route is
 the mirror image of the SB-to-gate-of-MN1 route. TAIL runs on metal 2 along the centre line

@@ -115,7 +115,8 @@ holds it.
 | total | | | about 640 | about 910 |
 
 Every column run took two timing runs and one full run, and every split of the full runs
-lay within 29.4-30.9 mV.
+lay within 29.4-30.9 mV. No full run missed 29..31 mV, so a retry with the launch moved 1.35
+times the error was not exercised in this run.
 
 ## 6. Why 180 core-minutes is out of reach
 
@@ -124,12 +125,13 @@ core-minutes with the schematic leaves), the launch gain of section 4 (commit 24
 with the extracted leaves), and the cuts of section 5 (commit 8e94608, 640). The locked rows
 set a floor under any further cut. column_function asks for 205 column runs, each of which
 must calibrate with the logic acting (21 cycles) and then write and read (8 operations): a
-full run of the 2,795-equation column alone took 43 s with bypass (section 5), so 205 of
-them cost about 150 core-minutes before any timing run places SAE. The offset rows ask for
+full run of the 2,795-equation column alone took 43 s with bypass (section 5, with other
+runs on the machine), so 205 of them cost about 150 core-minutes before any timing run
+places SAE; at a third less, as on a quiet machine, still about 100. The offset rows ask for
 205 cal runs of at least 56 cycles of the sense core each, at about 0.55 s a cycle (a 100 ns
 transient of the 1,310-equation decision deck took 5.5-6.0 s of analysis time, with two
 other runs on the machine), about 100 core-minutes. Those two alone exceed 180 core-minutes, before the drift and trim
-benches. On a 2-core machine the whole CI would take four to five hours. What would reach the
+benches. On a 2-core machine the whole CI would take, by these costs, four to five hours; it was not run on one. What would reach the
 bound is a faster simulator or judging these rows on the real-number model instead of
 transistors, which the specification does not allow for them; so ci_two_cores stays in
 signoff/pending with its best figure.
