@@ -5,7 +5,7 @@ SHELL := /bin/bash
 B ?= column
 C ?= tt
 
-.PHONY: all netlists column rtl kitcells layout extracted test signoff bench cross clean
+.PHONY: all netlists column rtl kitcells layout extracted test signoff bench cross record flow flow_png clean
 
 all: netlists column rtl kitcells layout
 
@@ -57,6 +57,21 @@ SEED ?= 0
 JOBS ?= 4
 cross: all extracted
 	tclsh benches/cross.tcl $(SEED) $(JOBS)
+
+# Outside CI: the model's 10,000-die read-failure record at the five corners, its
+# parameters from block runs on the extracted leaves; summary in
+# doc/read_failure_record.tsv, each die in build/record.
+DIES ?= 10000
+record: all extracted
+	tclsh model/record.tcl $(DIES) $(JOBS)
+
+# The stock OpenROAD flow of mostrim_cal on sky130hd and its figures, in build/flow;
+# flow_png redraws doc/flow_mostrim_cal.png from that run.
+flow:
+	bash flow/run.sh
+
+flow_png:
+	$(PYTHON_EXE) flow/plot.py build/flow/results/sky130hd/mostrim_cal/base/6_final.gds doc/flow_mostrim_cal.png
 
 bench: all
 	signoff sim signoff/mostrim.toml $(B) --corner $(C)

@@ -54,10 +54,13 @@ makes a figure wrong or unsupported without breaking the circuit.
    * - DR-4
      - Residual and model rows judged a copy of the search
      - high
-     - One decode table read by the RTL, the Tcl search and (later) the model; the column
-       bench prints the logic's code and the cal bench's code on the same sample
-     - tests/test_logic.sh; column bench (code_error_lsb, own row column_code_match)
-     - partly: the model's search is not built
+     - One decode table read by the RTL, the Tcl search and the model (through mostrim_cal's
+       ROM); the logic bench runs mostrim_cal around the model and the Tcl search on the same
+       latch and compares them decision by decision; the column bench prints the logic's
+       code and the cal bench's code on the same sample
+     - tests/test_logic.sh; logic bench (logic.failures, planted fault cal_drop_ignores_sign);
+       column bench (code_error_lsb, own row column_code_match)
+     - fixed
    * - DR-5
      - The energy bench left out the drivers' and the restore's energy
      - medium
@@ -270,9 +273,11 @@ makes a figure wrong or unsupported without breaking the circuit.
    * - R2-4
      - A code found at one supply is held at another
      - medium
-     - The drift bench searches at each supply end and bisects at the other
-     - drift bench (own row supply_shift)
-     - partly: the model's read-failure estimate waits for the model
+     - The drift bench searches at each supply end and bisects at the other; the model carries
+       the held code's supply shift (kv_per_v from the model bench) into its read-failure
+       record
+     - drift bench (own row supply_shift); `make record` (doc/read_failure_record.tsv)
+     - fixed
 
 5. Review of the changed architecture
 =====================================

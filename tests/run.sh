@@ -5,7 +5,7 @@
 cd "$(dirname "$0")/.." || exit 1
 mkdir -p build/tests
 total_p=0; total_f=0; bad=""
-for suite in "sh tests/test_logic.sh" "tclsh tests/test_lib.tcl" "bash tests/test_netlist.sh" "tclsh tests/test_benches.tcl" "sh tests/test_generated.sh" "sh tests/test_spec_signoff.sh" "tclsh tests/test_seed.tcl"; do
+for suite in "sh tests/test_logic.sh" "tclsh tests/test_lib.tcl" "bash tests/test_netlist.sh" "tclsh tests/test_benches.tcl" "sh tests/test_generated.sh" "sh tests/test_spec_signoff.sh" "tclsh tests/test_seed.tcl" "tclsh tests/test_model.tcl" "bash tests/test_flow.sh"; do
     name=$(echo "$suite" | sed 's/.*tests\///; s/\..*//')
     echo "== $suite"
     $suite > build/tests/$name.log 2>&1; rc=$?
