@@ -28,43 +28,12 @@ foreach p $processes {
         foreach t $temps {
             foreach b $benches {
                 set name ${b}_${p}_${v}_$t
-                set dir [file join $out $name]
-                file mkdir $dir
-                ::mostrim::kitcells::header [file join $dir header.spice] $p $v $t $seed
-                lappend queue [list $name $b $dir $p $v $t]
+                lappend queue [list $name $b [file join $out $name] $p $v $t $seed]
             }
         }
     }
 }
-
-set running 0
-set results [dict create]
-proc finished {name chan} {
-    global running results
-    if {[gets $chan line] >= 0} { dict append results $name "$line\n"; return }
-    fconfigure $chan -blocking 1
-    set rc [catch {close $chan}]
-    dict set results $name "[expr {[dict exists $results $name] ? [dict get $results $name] : ""}]exit = $rc\n"
-    incr running -1
-}
-proc start {item} {
-    global running net out root
-    lassign $item name b dir p v t
-    set env [list SIGNOFF_HEADER=[file join $dir header.spice] SIGNOFF_NETLIST=$net \
-        SIGNOFF_DIR=$dir SIGNOFF_VDD=$v SIGNOFF_TEMP=$t SIGNOFF_CORNER=${p}_${v}_$t \
-        SPICE_USERINIT_DIR=[file join $out spice]]
-    set chan [open |[list env {*}$env tclsh [file join $root benches $b.tcl] 2>@1] r]
-    fconfigure $chan -blocking 0
-    fileevent $chan readable [list finished $name $chan]
-    incr running
-}
-while {[llength $queue] || $running} {
-    while {$running < $jobs && [llength $queue]} {
-        start [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-    }
-    vwait running
-}
+set results [::mostrim::kitcells::run_benches $queue $net $jobs]
 
 # ---- table: every figure of every run
 set f [open [file join $out results.tsv] w]

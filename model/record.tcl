@@ -33,43 +33,13 @@ set net [::mostrim::kitcells::leaves [file join $out cells.spice] 1]
 set queue {}
 foreach {corner c} $corners {
     lassign $c p v t
-    lappend queue [list model_$corner model $p $v $t 0]
+    lappend queue [list model_$corner model [file join $out model_$corner] $p $v $t 0]
     for {set s 1} {$s <= $samples} {incr s} {
-        lappend queue [list offset_${corner}_$s offset $p $v $t $s]
+        set name offset_${corner}_$s
+        lappend queue [list $name offset [file join $out $name] $p $v $t $s]
     }
 }
-
-set running 0
-set results [dict create]
-proc finished {name chan} {
-    global running results
-    if {[gets $chan line] >= 0} { dict append results $name "$line\n"; return }
-    fconfigure $chan -blocking 1
-    set rc [catch {close $chan}]
-    dict set results $name "[expr {[dict exists $results $name] ? [dict get $results $name] : ""}]exit = $rc\n"
-    incr running -1
-}
-proc start {item} {
-    global running net out root
-    lassign $item name bench p v t seed
-    set dir [file join $out $name]
-    file mkdir $dir
-    ::mostrim::kitcells::header [file join $dir header.spice] $p $v $t $seed
-    set env [list SIGNOFF_HEADER=[file join $dir header.spice] SIGNOFF_NETLIST=$net \
-        SIGNOFF_DIR=$dir SIGNOFF_VDD=$v SIGNOFF_TEMP=$t SIGNOFF_CORNER=${p}_${v}_$t \
-        SPICE_USERINIT_DIR=[file join $out spice]]
-    set chan [open |[list env {*}$env tclsh [file join $root benches $bench.tcl] 2>@1] r]
-    fconfigure $chan -blocking 0
-    fileevent $chan readable [list finished $name $chan]
-    incr running
-}
-while {[llength $queue] || $running} {
-    while {$running < $jobs && [llength $queue]} {
-        start [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-    }
-    vwait running
-}
+set results [::mostrim::kitcells::run_benches $queue $net $jobs]
 
 # Figures of one run; a run that failed or lacks a figure stops the record.
 proc figures {name wanted} {

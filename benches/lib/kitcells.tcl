@@ -75,3 +75,41 @@ proc ::mostrim::kitcells::spiceinit {dir} {
     close $f
     set ::env(SPICE_USERINIT_DIR) [file join $dir spice]
 }
+
+# Runs each bench of QUEUE as signoff would, at most JOBS at a time, on the leaves NET.
+# An item is {name bench dir process vdd temp seed}; DIR gets the corner's header. Returns
+# a dict name -> the bench's output and a last line "exit = N".
+proc ::mostrim::kitcells::run_benches {queue net jobs} {
+    variable root
+    variable running 0
+    variable results [dict create]
+    set spice $::env(SPICE_USERINIT_DIR)
+    while {[llength $queue] || $running} {
+        while {$running < $jobs && [llength $queue]} {
+            lassign [lindex $queue 0] name bench dir p v t seed
+            set queue [lrange $queue 1 end]
+            file mkdir $dir
+            header [file join $dir header.spice] $p $v $t $seed
+            set env [list SIGNOFF_HEADER=[file join $dir header.spice] SIGNOFF_NETLIST=$net \
+                SIGNOFF_DIR=$dir SIGNOFF_VDD=$v SIGNOFF_TEMP=$t SIGNOFF_CORNER=${p}_${v}_$t \
+                SPICE_USERINIT_DIR=$spice]
+            set chan [open |[list env {*}$env tclsh [file join $root benches $bench.tcl] 2>@1] r]
+            fconfigure $chan -blocking 0
+            fileevent $chan readable [list ::mostrim::kitcells::Finished $name $chan]
+            incr running
+        }
+        vwait ::mostrim::kitcells::running
+    }
+    return $results
+}
+
+proc ::mostrim::kitcells::Finished {name chan} {
+    variable running
+    variable results
+    if {[gets $chan line] >= 0} { dict append results $name "$line\n"; return }
+    fconfigure $chan -blocking 1
+    set rc [catch {close $chan}]
+    dict append results $name "exit = $rc\n"
+    incr running -1
+}
+

@@ -30,19 +30,20 @@ of three decisions a bit before the array may read.
 
 The sense amplifier, its trim and the precharge and mux are drawn in Magic (layout/), and
 every figure below simulates their extracted layouts (capacitance only), with the bit cell
-and write driver as schematics and the kit gates as Magic extracts the kit's layout. The
-real-number model is not built. Offsets are decided as in use, in a 100 MHz train read from
-the output latch (doc/notes/decision-engine.md). Rows not met are in signoff/pending with
+and write driver as schematics and the kit gates as Magic extracts the kit's layout. A
+real-number SystemVerilog model of the column (model/) takes its parameters from transistor
+runs at each corner and carries a 10,000-die read-failure record. Offsets are decided as in
+use, in a 100 MHz train read from the output latch (doc/notes/decision-engine.md). Rows not met are in signoff/pending with
 their reasons. The datasheet (doc/datasheet.md) gives the start-up procedure, the figures
 per corner and the runs behind them.
 
-The figures below come from the whole `.ci/run` of commit 8e94608 in a fresh clone
-(4,972 s on 8 cores, about 640 core-minutes of simulation). In that run the two planted
-faults on drawn leaves (sa_tail_narrow, pchmux_dl_spur) were caught; sa_pulldown_long,
-which patches only the schematic, was not, and stands in signoff/pending as a listed miss.
-mostrim.toml ended SIGNOFF OPEN, with every miss in signoff/pending, and the three leaf
-configurations SIGNOFF PASS (doc/notes/signoff-run.md). CI is still far over its budget for
-a 2-core machine (signoff/pending, ci_two_cores; doc/notes/run-costs.md).
+The figures below come from the whole `.ci/run` of commit 346b695 in a fresh clone
+(2,732 s on 8 cores, about 310 core-minutes of simulation). In that run the planted faults
+sa_tail_narrow, pchmux_dl_spur, trim_leg4_narrow and cal_drop_ignores_sign were caught;
+sa_pulldown_long, which patches only the schematic, was not, and stands in signoff/pending
+as a listed miss. mostrim.toml ended SIGNOFF OPEN, with every miss in signoff/pending, and
+the three leaf configurations SIGNOFF PASS (doc/notes/signoff-run.md). CI is still over its
+budget for a 2-core machine (signoff/pending, ci_two_cores; doc/notes/run-costs.md).
 
 | row (limit) | figure | state |
 |---|---|---|
@@ -59,18 +60,28 @@ a 2-core machine (signoff/pending, ci_two_cores; doc/notes/run-costs.md).
 | column code against the cal bench's (own row, +-1 LSB) | -1..1 | met |
 | word line above VDD/2 after SAE <= 400 ps (own row), tt | 400.6 ps | missed |
 | drawn leaves: DRC, LVS, own row | no error, match, met (sa, trim, pchmux) | met |
-| model, logic bench, flow | not built | open |
+| model's final code against the transistors' (+-1 LSB), nominal die and 40 samples | -1..1 at every corner | met |
+| model's trim steps, weights added (own row, <= 3 mV) | 1.74-2.58 mV | met |
+| calibration logic's bench around the model (0 failures) | 0 of 5,044 checks | met |
+| reset test in Icarus (0 unknown outputs) | 0 | met |
+| stock OpenROAD flow, sky130hd, 100 MHz, 5 % derate | 0 violations; setup slack 0.240 ns (slow), hold slack 0.037 ns (fast) | met |
+| read-failure record of the model (`make record`, outside CI) | no failed read in 80,000 reads a corner (10,000 dies, 8 reads each); least margin 2.80 mV (ss_cold) | recorded |
 
 ## Commands
 
 - The sign-off of the column: `make signoff` (runs `signoff run` on every configuration in
-  signoff/).
+  signoff/; about 45 minutes on 8 cores in the run of 346b695).
 - The tests of the project's own code: `make test`.
 
-`make` builds the leaf netlists (xschem), the column netlist, the kit gates' extracted
-views, the RTL and the drawn leaves (Magic); `make bench B=column C=tt` runs one bench at
-one corner while designing; `make cross SEED=N` runs the cal and column benches over
-5 processes x 2 supplies x 2 temperatures outside CI, with the drawn leaves extracted.
+Set PDK_ROOT to the folder that holds sky130A (here /opt/pdk) and FLOW_HOME to
+OpenROAD-flow-scripts' flow folder first. `make` builds the leaf netlists (xschem), the
+column netlist, the kit gates' extracted views, the RTL and the drawn leaves (Magic);
+`make bench B=column C=tt` runs one bench at one corner while designing; `make cross SEED=N`
+runs the cal and column benches over 5 processes x 2 supplies x 2 temperatures outside CI,
+with the drawn leaves extracted; `make record` runs the model's 10,000-die read-failure
+record outside CI (about 6 minutes with JOBS=7, 24 core-minutes); `make flow` runs the stock OpenROAD flow
+of mostrim_cal alone. `python3 doc/plots.py RUN build/record doc` redraws the datasheet's
+curves from a sign-off run's spec folder (matplotlib).
 `$PYTHON_EXE layout/plot.py build/layout/CELL.gds doc/layout_CELL.png 480` draws a leaf's
 picture for the datasheet.
 
@@ -80,9 +91,10 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 help`). It is the project's sign-off: only its last line **SIGNOFF PASS** is signed off;
 SIGNOFF OPEN means that everything that failed stands in signoff/pending. Besides it:
 ngspice 45 (with d_cosim and Icarus' ivlng), xschem, Magic (with the kit's device
-generators), Icarus Verilog, Yosys with read_slang, tclsh 8.6 with tcltest, and the sky130A
-kit under $PDK_ROOT; signoff itself calls KLayout, Magic and Netgen for DRC and LVS, and
-KLayout's Python module draws the layout pictures. CI (.ci/run) installs the
+generators), Icarus Verilog, Yosys with read_slang, tclsh 8.6 with tcltest, OpenROAD with
+OpenROAD-flow-scripts under $FLOW_HOME, and the sky130A kit under $PDK_ROOT; signoff itself
+calls KLayout, Magic and Netgen for DRC and LVS, KLayout's Python module draws the layout
+pictures, and matplotlib (outside CI) the datasheet's curves. CI (.ci/run) installs the
 Debian packages it calls and builds everything from source.
 
 ## Layout of the repository
@@ -92,7 +104,9 @@ cells/      xschem leaves (.sch, .sym); mostrim_column.spice and mostrim_trim.sc
             by cells/gen_column.tcl and cells/gen_trim.tcl
 rtl/        mostrim_cal.sv and the decode table it shares (rtl/mostrim_decode.mem, typed by
             rtl/gen_decode.tcl)
-benches/    Tcl benches (column, cal, trim, drift, cross) and ngspice decks (delay, energy,
+model/      real-number model of the column, its calibration, logic and record benches
+flow/       the stock OpenROAD flow of mostrim_cal: config, SDC, run.sh and its figures
+benches/    Tcl benches (column, cal, trim, drift, model, offset, cross) and ngspice decks (delay, energy,
             and one a drawn leaf: sa_alone, trim_alone, pchmux_alone);
             benches/lib: the decision engine, the offset extractor, the 1e-9 solver, the Tcl
             SAR, the ngspice pipe; benches/study: the sizing studies behind doc/notes

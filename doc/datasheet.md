@@ -15,8 +15,10 @@ The sense amplifier, its trim and the precharge and mux are drawn (section 5). U
 figure says otherwise, it comes from the extracted layout of those three leaves
 (capacitance only), with the bit cell and the write driver as xschem schematics (junction
 areas, an estimated bitline load) and every kit gate as Magic extracts the kit's layout.
-The real-number model is not built. Each figure names the run that made it. Rows of the
-specification that are not met are listed in signoff/pending.
+A real-number SystemVerilog model of the column (section 4.6) takes its parameters from
+transistor runs at each corner and carries a 10,000-die read-failure record (section 4.7).
+Each figure names the run that made it. Rows of the specification that are not met are
+listed in signoff/pending.
 
 ## 2. Pins
 
@@ -68,7 +70,9 @@ for 3 ns.
 3. cal_done rises 21 rising edges after rst_n rises. The code is held until the next
    reset. Only then may the array read or write.
 4. Recalibrate (assert rst_n again) after a change of supply or temperature that moves the
-   offset by more than the read budget allows (section 4.4 gives the shifts).
+   offset by more than the read budget allows (section 4.4 gives the shifts). In the
+   model's record a code found at 27 C held without a failed read at both temperature ends
+   and both supply ends (section 4.7).
 
 The trim code changes at the rising edge where SAE falls. Each code pin reaches its leg
 through a gate that is open only while SAE is low, so the code cannot change the latch's
@@ -83,8 +87,9 @@ the output latch at the next rising edge, after a decision before it. Each misma
 runs the calibration's search on transistors, bisects the raw offset at code 0, and takes
 the residual at the code found as the centre of the flips after a forced 1 and after a
 forced 0. The specification figure is |mean| + 6.109 sigma of the 40 fixed-seed samples.
-The table gives the whole sign-off run of commit 8e94608 (`.ci/run` in a fresh clone,
-extracted leaves). The exact 1e-9 bound is the solver's (`tclsh benches/spec_signoff.tcl`
+The table gives the whole sign-off run of commit 346b695 (`.ci/run` in a fresh clone,
+extracted leaves; every figure equals that of the run of 8e94608, whose circuits and seeds
+it repeats). The exact 1e-9 bound is the solver's (`tclsh benches/spec_signoff.tcl`
 on that run's values), which sign-off's |mean| + 6.109 sigma never undercuts.
 
 | corner | tt | ss_cold | ff_hot | fs_hot | sf_cold | limit |
@@ -113,6 +118,10 @@ mean. With the first drawing's fingers of 1.0 and 0.5 um the sigma was 5.4-5.6 m
 247ffc4; doc/notes/layout-first-cut.md). Calibration removes both: the residual is as small
 as on the schematic.
 
+The figure below shows each sample's offset before trim and after it, from the same run.
+
+![offset before and after trim](plot_offset.png)
+
 ### 4.2 Trim
 
 The trim bench bisects the nominal die's offset at every code from -31 to +31, each probe
@@ -132,7 +141,10 @@ from the same run.
 The weight of a capacitor leg follows the supply, so the range is short at the two 1.62 V
 corners (signoff/pending). The capacitors are 1.7 times as wide as on the schematic, which
 makes up for the wiring that the drawn leaves put on S and SB (section 5). The offset at
-code 0 of the nominal die is the drawn asymmetry that calibration removes.
+code 0 of the nominal die is the drawn asymmetry that calibration removes. The trim's
+transfer at the five corners is shown below (same run).
+
+![trim transfer](plot_trim.png)
 
 ### 4.3 Whole column with its calibration
 
@@ -190,6 +202,158 @@ well over the plan's 40 fF a node.
 | DL, DLB | 1.2, 1.2 | | 9.4, 9.4 |
 | PCH_B | | | 7.4 |
 
+### 4.6 Real-number model
+
+The model (model/mostrim_model.sv) has the column's pins and decides a read at each rising
+SAE from the equations below. The output latch is cleared as SAE rises and set after the
+sense delay, only while SAE is still high, so a decision that does not resolve in time
+leaves SA_Q and SA_QB both low, as the transistors' output latch does.
+
+| quantity | equation |
+|---|---|
+| offset of a die | offset = vos + trim(code) k(T) (1 + kv (VDD - V0)) |
+| trim | trim(code) = the sum of the weights of the legs that TL, TR, HL and HR turn on |
+| decision | e = v_s - offset + n; e > 0 sets SA_QB (read 1), e < 0 sets SA_Q, e = 0 resolves neither |
+| split at SAE | v_s = g x 30 mV for a cell on a raised word line of the selected column (its sign the stored bit), 0 while PCH_B is low |
+| sense delay | t = t_ref + tau ln(v_ref / abs(e)) |
+| noise | n is drawn from a normal of sigma n_rms at each decision |
+
+The code reaches the model through mostrim_cal's decode ROM, the table that the Tcl search
+reads too. k(T) runs linearly through the weight measured at -40, 27 and 125 C, relative to
+the corner's own temperature. vos is taken as independent of temperature and supply.
+
+The model bench (benches/model.tcl) measures the parameters on the nominal die of each
+corner, on transistors with the extracted leaves, in the whole run of commit 346b695:
+
+- vos and the twelve weights are flips of the 100 MHz decision train of the cal bench (each
+  leg alone, bisected to 0.1 mV);
+- k(T) and kv come from the flip at code +16 at the other temperatures and at the other
+  supply end;
+- t_ref and tau come from the delay bench's deck at 30 mV and at 3 mV;
+- g is S-SB over the bitline split when SAE crosses VDD/2 at the sense amplifier's pin in
+  a read of one cell, with SAE launched so that the split there is 30 mV (within 1 mV);
+- n_rms is an estimate from .noise (KLU off): the integrated noise of S-SB while the latch
+  tracks its inputs (SAE low, precharge off), with the bench's own bitline resistors made
+  noiseless. ngspice has no periodic noise analysis, so the noise that the regeneration
+  itself adds is not in it.
+
+| parameter | tt | ss_cold | ff_hot | fs_hot | sf_cold |
+|---|---|---|---|---|---|
+| vos (mV) | 1.08 | 0.78 | 1.27 | 0.98 | 1.17 |
+| TL weights, bit 4..0 (mV) | 32.37, 16.24, 8.79, 4.37, 2.26 | 23.91, 12.07, 6.50, 3.27, 1.74 | 36.09, 17.87, 9.79, 4.82, 2.46 | 26.69, 13.39, 7.28, 3.59, 1.87 | 35.45, 17.70, 9.60, 4.72, 2.41 |
+| TR weights, bit 4 and bit 0 (mV) | -32.34, -2.23 | -23.82, -1.70 | -35.98, -2.43 | -26.81, -1.87 | -35.62, -2.52 |
+| half legs HL, HR (mV) | 1.14, -1.06 | 0.90, -0.83 | 1.19, -1.07 | 0.89, -0.88 | 1.14, -1.21 |
+| k at -40, 27, 125 C | 0.929, 1, 1.015 | 1, 1.072, 1.133 | 0.999, 1.027, 1 | 0.900, 0.963, 1 | 1, 1.068, 1.089 |
+| kv (1/V) | 0.75 | 1.17 | 0.60 | 0.97 | 0.76 |
+| t_ref at v_ref (ns at mV) | 0.396 at 29.9 | 0.639 at 29.9 | 0.287 at 29.9 | 0.436 at 29.9 | 0.327 at 29.9 |
+| tau (ns) | 0.051 | 0.382 | 0.018 | 0.027 | 0.075 |
+| g (S-SB per bitline mV) | 0.475 | 0.381 | 0.518 | 0.640 | 0.325 |
+| n_rms, estimate from .noise (mV) | 0.30 | 0.26 | 0.34 | 0.34 | 0.26 |
+| largest step of the weights added (mV) | 2.26 | 1.74 | 2.58 | 1.87 | 2.52 |
+
+The last line is the model's own row (model_trim_step, at most 3 mV). The transistors'
+largest step is 1.8-2.7 mV (section 4.2): the bits do not add exactly.
+
+The sense delay of the model against the S-SB split, with the two transistor runs that set
+it, is shown below (same run). At 3 mV the ss_cold latch takes 1.52 ns. The 3 mV run
+carries the nominal die's own offset of about 1 mV, so tau is an upper estimate.
+
+![sense delay against split](plot_delay.png)
+
+**Agreement with the transistors.** The cal bench calibrates the model with mostrim_cal
+(model/tb_cal.sv in Icarus) on every sample that it runs on transistors. The model takes
+that sample's raw offset and the six weights of the side that its search chose, measured on
+the same circuit to 0.4 mV (the other side mirrored). The table gives the model's final
+code minus the transistors' in the same run.
+
+| corner | tt | ss_cold | ff_hot | fs_hot | sf_cold | limit |
+|---|---|---|---|---|---|---|
+| nominal die (LSB) | 0 | -1 | 1 | 0 | 0 | +-1 |
+| 40 samples (LSB) | -1..1 | -1..1 | -1..1 | 0..1 | -1..1 | +-1 |
+| samples one LSB away | 4 | 7 | 2 | 3 | 3 | |
+
+Where they part, the transistors' residual lies near or beyond half an LSB: their search
+decides with the inputs held at the precharge level, the offsets are bisected from a split
+set on the bitlines, and the two flips differ by 0.15-0.2 mV at ss_cold
+(doc/notes/model-code.md).
+
+### 4.7 Read-failure record
+
+`make record` runs the model bench on the nominal die and the raw offset (benches/offset.tcl)
+on 40 fixed-seed samples at each corner, on transistors with the extracted leaves, and takes
+the dies' offset from a normal of those 40 samples' mean and sigma. For each of 10,000 dies
+a corner (fixed seeds), mostrim_cal calibrates the model at 27 C and the corner's supply,
+with noise in every decision. The code is then held and the die writes and reads a 1 and a
+0 at -40 and 125 C, each at the corner's supply and at the other supply end: eight reads a
+die, each with its own noise draw. A read fails when SA_QB is not the bit written or SA_Q
+is not its complement after SAE has been high for 3 ns. The margin of a read is g x 30 mV
+less the offset's pull against the bit, without noise.
+
+The table gives the record of `make record` at commit 346b695 (model, parameters from the
+extracted leaves' block runs; doc/read_failure_record.tsv, generated by model/record.tcl).
+
+| corner | tt | ss_cold | ff_hot | fs_hot | sf_cold |
+|---|---|---|---|---|---|
+| raw offset of the dies, mean / sigma of 40 samples (mV) | 1.18 / 4.33 | 0.88 / 4.25 | 1.43 / 4.19 | 1.06 / 4.28 | 1.21 / 4.29 |
+| residual at 27 C, mean / sigma (mV) | -0.04 / 0.66 | -0.05 / 0.55 | -0.05 / 0.76 | 0.01 / 0.56 | 0.06 / 0.77 |
+| residual at 27 C, largest magnitude (mV) | 1.70 | 1.53 | 2.02 | 1.64 | 1.99 |
+| read margin of a die, mean / sigma (mV) | 13.25 / 0.52 | 9.46 / 1.39 | 14.42 / 0.66 | 17.62 / 1.10 | 8.39 / 0.83 |
+| least read margin of any die (mV) | 10.61 | 2.80 | 11.05 | 12.09 | 4.54 |
+| noise estimate, n_rms (mV) | 0.30 | 0.26 | 0.34 | 0.34 | 0.26 |
+| reads, failed reads | 80,000, 0 | 80,000, 0 | 80,000, 0 | 80,000, 0 | 80,000, 0 |
+
+The least margins fall at the two cold corners, where the held code's weight moves most
+between the supply ends (kv) and the split at SAE is smallest (g). The figure below shows
+each die's least margin.
+
+![read-failure record](plot_record.png)
+
+No read failed in any of the 400,000 reads. With no failure in 80,000 reads at a corner,
+the record bounds the failure rate of a read at that corner below 3.7e-5 (95 % confidence,
+3/N). Showing 1e-9 by count alone would need about 3e9 reads without a failure. The least
+margin of any die, 2.80 mV at ss_cold, is 10.6 times that corner's noise estimate, where
+noise alone would need 6.1 times for 1e-9; that holds only as far as the model's
+parameters and its normal offsets hold in the tail, which 10,000 dies do not show.
+
+### 4.8 Calibration logic
+
+mostrim_cal is synthesisable SystemVerilog. Its logic bench (benches/logic.sh, the whole run
+of commit 346b695) puts it around the model in Icarus and runs 44 latches, each four times
+(quiet, hostile ext_* inputs, reset in mid-calibration and the restarted search). The
+latches have ideal and skewed weights and unequal sides, offsets on and beside every
+rounding point, both ends of the range, saturation, exact ties and single decisions forced
+unresolved, swapped or both high. Each run is checked decision by decision against the Tcl
+search (benches/lib/sar.tcl) driven by the model's decision on the same legs, and checked
+for ownership of the column, reset values, 21 cycles to cal_done and the hand-over (writes
+and reads through the model after cal_done). The reset test (tests/logic/tb_reset.sv)
+checks that no output is unknown from the first reset on.
+
+| figure | value | limit |
+|---|---|---|
+| logic bench, failed checks | 0 of 5,044 | 0 |
+| reset test, unknown output bits | 0 | 0 |
+| calibration cycles, reset release to cal_done | 21 | <= 48 |
+
+The block goes through the kit's stock OpenROAD flow on sky130hd (flow/run.sh): 100 MHz
+clock, Liberty of the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners, each
+corner timed alone on the routed netlist and its parasitics with a 5 % derate. The inputs
+sa_q and sa_qb are budgeted 7 ns after the clock (the output latch follows the sense
+amplifier in the second half of the cycle), and the trim code must settle within 3 ns,
+before SAE rises. The flow's own `make lvs` fails as installed (KLayout finds no value for
+a device of the kit's CDL) and is not run.
+
+| figure | slow | fast | limit |
+|---|---|---|---|
+| setup slack (ns) | 0.240 | 1.985 | >= 0 |
+| hold slack (ns) | 0.230 | 0.037 | >= 0 |
+| routing DRC, antenna and slew/capacitance/fanout violations | 0 | | 0 |
+| cells after synthesis, area | 100 cells, 1,062 um2 | | |
+| cell area after routing, core | 1,548 um2 in 2,829 um2 (55 %) | | |
+
+The fast corner's hold slack is on SAE, which is the clock gated to the port.
+
+![routed mostrim_cal](flow_mostrim_cal.png)
+
 ## 5. Layout
 
 The sense amplifier, its trim and the precharge and mux are drawn in Magic by one short Tcl
@@ -245,7 +409,15 @@ keep its weight per code (doc/notes/layout-first-cut.md).
   two samples, section 4.3).
 - On the schematic, the cal and column benches were also run over 5 processes x 2 supplies x 2 temperatures
   (doc/notes/crossings.md); the delay and trim benches were not, and none was run there on the extracted leaves.
-- The real-number model, its 10,000-sample read-failure record and the noise estimate are
-  not built, so no read-failure rate is stated here.
-- The calibration logic has its reset test in Icarus; its bench around the model and its
-  stock flow are not built.
+- The model has one offset for the calibration's decisions (inputs held at the precharge
+  level) and for reads; on 19 of 200 samples its code is one LSB from the transistors'
+  (section 4.6). It takes the raw offset as independent of temperature and supply, and
+  carries the held code's shift through the weights alone.
+- The model's noise is an estimate from .noise of the tracking phase only; the noise that
+  the latch adds while it regenerates is not in it. Its tau comes from two runs, the
+  smaller of which carries the nominal die's own offset.
+- The read-failure record shows no failure in 80,000 reads a corner, which bounds a read's
+  failure rate below 3.7e-5 at each corner, not at 1e-9 (section 4.7). The 1e-9 figures of
+  section 4.1 rest on the normal fitted to 40 samples.
+- The calibration logic's flow stops at the routed GDS: the flow's own LVS fails as
+  installed and is not run.

@@ -135,3 +135,31 @@ benches. On a 2-core machine the whole CI would take, by these costs, four to fi
 bound is a faster simulator or judging these rows on the real-number model instead of
 transistors, which the specification does not allow for them; so ci_two_cores stays in
 signoff/pending with its best figure.
+
+## 7. The whole run of 346b695
+
+This run adds the model bench (five nominal dies), the flow bench, the model's weights in
+every cal run, and two planted faults (trim_leg4_narrow reruns the model bench at five
+corners, cal_drop_ignores_sign the logic bench). A run's time is taken from its run folder,
+from its creation to the last file written, eight runs at a time.
+
+| bench | runs | seconds a run, mean (largest) | core-minutes |
+|---|---|---|---|
+| column | 205 | 42.3 (52.8) | 144 |
+| cal | 205 | 31.4 (42.0) | 107 |
+| drift | 40 | 49.1 (55.8) | 33 |
+| trim | 5 | 195 (246) | 16 |
+| model | 5 | 92 (106) | 8 |
+| flow | 1 | 85 | 1.4 |
+| delay, energy, logic | 4 | under 18 | under 1 |
+| total | | | about 310 |
+
+The faults took 271 s of wall time after the spec check (2,373 s). The whole `.ci/run`
+took 2,732 s.
+
+The column bench's code did not change since 8e94608, yet its runs took 42 s here against
+105.6 s there: this session's machine ran the same decks 2.5 times faster, so the two runs'
+core-minutes do not compare the code. Inside this run, the model's weights cost each cal
+sample about 30 more decisions (87-112 cycles of the sense core a sample against 56-78),
+about 40 % of the cal bench. At 310 core-minutes a 2-core machine of this speed would need
+about 160 minutes of simulation, over CI's 120; it was not run on one.

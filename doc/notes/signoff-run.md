@@ -130,3 +130,29 @@ specification from 34.9-36.3 to 26.9-27.6 mV. Its S and SB carry about 0.3 fF mo
 took two timing runs and one full run. On tt sample 9 a near-tie calibration decision set
 the output latch 0.011 ns after the sampling edge (review finding RV-6; the own row holds
 the nominal die, 5.38 ns at least).
+
+## The whole run of commit 346b695
+
+`.ci/run` in a fresh clone of commit 346b695, with ../shared beside it, CI=true and an empty
+HOME, on this machine (8 cores): 2,732 s of wall time, exit 0, about 310 core-minutes of
+simulation (doc/notes/run-costs.md, section 7). The tests printed 172 passed, 0 failed.
+The three leaf configurations ended SIGNOFF PASS, with pchmux_dl_spur caught.
+signoff/mostrim.toml ended SIGNOFF OPEN: the spec check passed 23 of 27 items, the four
+failed items (both trim ranges, read_energy, wl_sae_overlap) stood in signoff/pending, and
+the goals passed. Of the four planted faults of mostrim.toml, sa_tail_narrow (sense_delay),
+trim_leg4_narrow (model_trim_step: 8.2-12.0 mV over the five corners in the patched copy) and
+cal_drop_ignores_sign (logic_bench) were caught; sa_pulldown_long was not, as before.
+
+Every transistor row repeats the run of 8e94608 to the printed digit, since its circuits
+and seeds are the same. The rows that this run adds:
+
+| row | worst figure | where | status |
+|---|---|---|---|
+| model_code_nominal | -1 LSB (+1 at ff_hot) | ss_cold | met |
+| model_code_samples | -1..1 LSB, 19 of 200 samples one LSB away | every corner | met |
+| logic_bench | 0 failed checks of 5,044 | | met |
+| logic_reset | 0 unknown output bits | | met |
+| flow_violations | 0 | | met |
+| flow_setup_slack | 0.240 ns | slow corner | met |
+| flow_hold_slack | 0.037 ns | fast corner (on SAE) | met |
+| model_trim_step (own) | 2.58 mV | ff_hot | met |
