@@ -156,3 +156,8 @@ and seeds are the same. The rows that this run adds:
 | flow_setup_slack | 0.240 ns | slow corner | met |
 | flow_hold_slack | 0.037 ns | fast corner (on SAE) | met |
 | model_trim_step (own) | 2.58 mV | ff_hot | met |
+
+`.ci/run` in a fresh clone of commit 2c19ca3 (the docs and pending from the run above, and
+one bench runner shared by the cross and record targets) took 2,544 s, exit 0, with the
+same verdicts, 172 tests passed, and every figure of spec/values.csv equal to the run of
+346b695.
