@@ -2,9 +2,6 @@
 // ---------------------------------------------------------------------------
 // tb_cal.sv  mostrim_cal calibrating the real-number model
 // ---------------------------------------------------------------------------
-//
-// Prints "dec k tl tr hl hr result" a decision (result 1, 0 or u), then
-// sign, mag, code and cal_cycles as "name = number".
 
 module tb_cal #(
   parameter DECODE_MEM = "rtl/mostrim_decode.mem"
@@ -25,7 +22,7 @@ module tb_cal #(
 
   always #5 clk = ~clk;
 
-  // ---- decision trace, read at the rising edge that takes it
+  // ---- decision trace: "dec k tl tr hl hr result", read as SAE falls
   integer k = 0, cycles = 0;
   logic [4:0] d_tl, d_tr;
   logic d_hl, d_hr;

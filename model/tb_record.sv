@@ -2,9 +2,6 @@
 // ---------------------------------------------------------------------------
 // tb_record.sv  read-failure record of the model, one corner
 // ---------------------------------------------------------------------------
-//
-// Prints a line a die, "die i vos code residual margin fails", then
-// dies, reads and failures as "name = number".
 
 module tb_record #(
   parameter DECODE_MEM = "rtl/mostrim_decode.mem"
@@ -125,6 +122,7 @@ module tb_record #(
         end
       end
       failures += fails;
+      // die i, vos, code, residual, least margin, failed reads
       $display("die %0d %.4f %0d %.4f %.4f %0d", i, vos, code, residual, margin, fails);
     end
     $display("dies = %0d", dies);
