@@ -273,10 +273,11 @@ code minus the transistors' in the same run.
 | 40 samples (LSB) | -1..1 | -1..1 | -1..1 | 0..1 | -1..1 | +-1 |
 | samples one LSB away | 4 | 7 | 2 | 3 | 3 | |
 
-Where they part, the transistors' residual lies near or beyond half an LSB: their search
-decides with the inputs held at the precharge level, the offsets are bisected from a split
-set on the bitlines, and the two flips differ by 0.15-0.2 mV at ss_cold
-(doc/notes/model-code.md).
+On the 21 dies where they part (19 samples and 2 nominal dies), the transistors' residual
+at their own code is 0.56-1.35 mV, 0.62-1.24 times half of bit 0's weight. Their search
+decides with the inputs held at the precharge level, while the offsets are bisected from a
+split set on the bitlines. On two ss_cold samples the model's trial sums say that the two
+flips differ by at least 0.13 and 0.15 mV (doc/notes/model-code.md).
 
 ### 4.7 Read-failure record
 
@@ -411,8 +412,8 @@ keep its weight per code (doc/notes/layout-first-cut.md).
 - On the schematic, the cal and column benches were also run over 5 processes x 2 supplies x 2 temperatures
   (doc/notes/crossings.md); the delay and trim benches were not, and none was run there on the extracted leaves.
 - The model has one offset for the calibration's decisions (inputs held at the precharge
-  level) and for reads; on 19 of 200 samples its code is one LSB from the transistors'
-  (section 4.6). It takes the raw offset as independent of temperature and supply, and
+  level) and for reads. On 19 of 200 samples and 2 of 5 nominal dies its code is one LSB
+  from the transistors' (section 4.6). It takes the raw offset as independent of temperature and supply, and
   carries the held code's shift through the weights alone.
 - The model's noise is an estimate from .noise of the tracking phase only; the noise that
   the latch adds while it regenerates is not in it. Its tau comes from two runs, the

@@ -158,8 +158,9 @@ The faults took 271 s of wall time after the spec check (2,373 s). The whole `.c
 took 2,732 s.
 
 The column bench's code did not change since 8e94608, yet its runs took 42 s here against
-105.6 s there: this session's machine ran the same decks 2.5 times faster, so the two runs'
-core-minutes do not compare the code. Inside this run, the model's weights cost each cal
+105.6 s there, and the trim bench's 195 s against 403 s. The same decks ran 2.5 and 2.1
+times faster in this session; the cause (another host or less load beside the run) was not
+measured, so the two runs' core-minutes do not compare the code. Inside this run, the model's weights cost each cal
 sample about 30 more decisions (87-112 cycles of the sense core a sample against 56-78),
 about 40 % of the cal bench. At 310 core-minutes a 2-core machine of this speed would need
 about 160 minutes of simulation, over CI's 120; it was not run on one.

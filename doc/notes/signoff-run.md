@@ -143,8 +143,9 @@ the goals passed. Of the four planted faults of mostrim.toml, sa_tail_narrow (se
 trim_leg4_narrow (model_trim_step: 8.2-12.0 mV over the five corners in the patched copy) and
 cal_drop_ignores_sign (logic_bench) were caught; sa_pulldown_long was not, as before.
 
-Every transistor row repeats the run of 8e94608 to the printed digit, since its circuits
-and seeds are the same. The rows that this run adds:
+Each transistor row's worst figure in the table of the run of 8e94608 above, and each
+figure of the datasheet's tables 4.1 to 4.4, came out the same to the printed digit, as the
+circuits and seeds are the same. The rows that this run adds:
 
 | row | worst figure | where | status |
 |---|---|---|---|
