@@ -8,8 +8,8 @@ for none, and the test or run that covers it. Runs named in sections 1 to 5 were
 schematic (xschem leaves with junction areas and estimated wire loads). Since the sense
 amplifier, the trim and the pchmux were drawn, every ``signoff run`` simulates their
 extracted layouts (capacitance only). Section 5 holds the findings of the review of the
-changed design and section 6 those of the review of the layout plan. The state is one of
-these words.
+changed design and section 6 those of the review of the layout plan, and section 7 a
+finding of later runs. The state is one of these words.
 
 * **fixed**: the named test or run shows the case handled.
 * **partly**: what is still missing is stated, and it stands in signoff/pending.
@@ -448,4 +448,28 @@ show. The plan was revised for each finding before drawing.
      - medium
      - Matched rows are drawn with the guard ring off, and the scripts draw the taps
      - DRC of mostrim_sa
+     - fixed
+
+7. Later runs
+=============
+
+The finding below came from runs of the column with other row drivers and word-line loads
+than its bench's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 32 26 6
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - LF-1
+     - The datasheet named no word-line load or SAE drive; with bare word lines and SAE
+       direct to the row drivers, reads failed at sf_cold and ss_cold
+     - medium
+     - Datasheet section 3.1 names the column bench's drivers and load
+     - column bench (read_ok)
      - fixed

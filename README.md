@@ -51,7 +51,7 @@ budget for a 2-core machine (signoff/pending, ci_two_cores; doc/notes/run-costs.
 | raw offset before trim (inside the trim range) | 26.9-27.6 mV spec; inside the narrowest range (46.5 mV) by 18.6 mV | met |
 | trim range >= 60 mV | 62.4 tt, 46.5 ss_cold, 69.5 ff_hot, 51.3 fs_hot, 68.2 sf_cold mV (the shorter side) | missed at ss_cold and fs_hot |
 | trim step <= 3 mV | 1.8-2.7 mV | met |
-| column function, every corner, 40 samples | every read right (205 runs); split at SAE 29.4-30.9 mV; S-SB at SAE 7.7-17.4 mV | met |
+| column function, every corner, 40 samples (row drivers and word-line load of datasheet section 3.1) | every read right (205 runs); split at SAE 29.4-30.9 mV; S-SB at SAE 7.7-17.4 mV | met |
 | calibration cycles <= 48 | 21 | met |
 | sense delay <= 1.5 ns (stretch 1.0), ss_cold | 0.639 ns at -40 C, 0.562 ns at 125 C | met |
 | temperature drift <= 6 mV, 40 samples, tt | 1.02 mV | met |

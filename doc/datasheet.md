@@ -26,12 +26,12 @@ The column (mostrim_column, cells/mostrim_column.spice) has the pins below.
 
 | pin | direction | function |
 |---|---|---|
-| WL0..WL15 | in | word lines from the array's row decoder; low until cal_done |
+| WL0..WL15 | in | word lines from the array's row decoder; low until cal_done (drive and load in section 3.1) |
 | PCH_B | in | precharge and equalize of both columns and of DL/DLB, active low |
 | SEL0_B, SEL1_B | in | 2:1 column mux, active low; pair 0 is the calibration pair |
 | WE0, WE1 | in | write enable of column 0 and 1 |
 | D | in | write data; 1 sets the cell's BL-side node high |
-| SAE | in | sense enable; the latch regenerates while it is high |
+| SAE | in | sense enable; the latch regenerates while it is high (drive in section 3.1) |
 | TL4..TL0, TR4..TR0 | in | trim code: TL loads SB (corrects a latch that leans to SB falling), TR loads S |
 | HL, HR | in | half legs, on only during the calibration's magnitude search |
 | SA_Q, SA_QB | out | output latch; SA_QB = 1 reads a stored 1, both low is an unresolved decision |
@@ -47,10 +47,14 @@ cal_done, and passes the array's ext_sae, ext_pch_b, ext_sel_b and ext_we throug
 PCH_B is low while the bitlines, DL/DLB and the latch's nodes are precharged. SEL_B of the
 column falls and PCH_B rises, and the word line rises. The array fires SAE when the selected
 bitline split first reaches 30 mV. The row driver is a NOR of the row select and SAE, so the
-word line falls as SAE rises. While SAE is high the pass PMOS cut DL/DLB off, the tail and
-top enables turn on and the latch regenerates. The output latch is set by a parted Q/QB while
-SAE is high. It holds the result until the next SAE rises and is then cleared by a short
-pulse, before the next decision can part Q and QB.
+word line falls as SAE rises. The reads of section 4.3 hold with SAE driven by a kit buf_4,
+row drivers of kit nor2_4 that take SAE through one kit buf_1, and 100 fF on each word line
+besides the column's own cells (the array's other columns and the wire). With only the
+column's own cells on each word line and SAE taken directly by the row drivers, reads failed
+at sf_cold and ss_cold in runs of the column bench so changed. While SAE is high the pass
+PMOS cut DL/DLB off, the tail and top enables turn on and the latch regenerates. The output
+latch is set by a parted Q/QB while SAE is high. It holds the result until the next SAE
+rises and is then cleared by a short pulse, before the next decision can part Q and QB.
 
 ### 3.2 Write
 
@@ -83,14 +87,17 @@ load while it decides.
 ### 4.1 Offset before and after trim
 
 The cal bench decides every offset as in use: a 100 MHz train of the sense core, read from
-the output latch at the next rising edge, after a decision before it. Each mismatch sample
-runs the calibration's search on transistors, bisects the raw offset at code 0, and takes
-the residual at the code found as the centre of the flips after a forced 1 and after a
-forced 0. The specification figure is |mean| + 6.109 sigma of the 40 fixed-seed samples.
-The table gives the whole sign-off run of commit 346b695 (`.ci/run` in a fresh clone,
-extracted leaves; every figure equals that of the run of 8e94608, whose circuits and seeds
-it repeats). The exact 1e-9 bound is the solver's (`tclsh benches/spec_signoff.tcl`
-on that run's values), which sign-off's |mean| + 6.109 sigma never undercuts.
+the output latch at the next rising edge, after a decision before it. The split is set on
+the bitlines by a source through 2 kOhm on each line and held there during the decision, so
+the figures are the latch's own offset. What reaches S and SB in a read is the S-SB of
+section 4.3. Each mismatch sample runs the calibration's search on transistors, bisects the
+raw offset at code 0, and takes the residual at the code found as the centre of the flips
+after a forced 1 and after a forced 0. The specification figure is |mean| + 6.109 sigma of
+the 40 fixed-seed samples. The table gives the whole sign-off run of commit 346b695
+(`.ci/run` in a fresh clone, extracted leaves; every figure equals that of the run of
+8e94608, whose circuits and seeds it repeats). The exact 1e-9 bound is the solver's
+(`tclsh benches/spec_signoff.tcl` on that run's values), which sign-off's |mean| + 6.109
+sigma never undercuts.
 
 | corner | tt | ss_cold | ff_hot | fs_hot | sf_cold | limit |
 |---|---|---|---|---|---|---|
@@ -148,13 +155,14 @@ transfer at the five corners is shown below (same run).
 
 ### 4.3 Whole column with its calibration
 
-The column bench runs the whole column (32 cells, sense core, write driver, row drivers) on
-transistors with mostrim_cal in ngspice's d_cosim. It resets and calibrates under hostile
-ext_* inputs, writes opposite data to rows 0 and 1 of both columns, and reads all four cells
-with SAE crossing VDD/2 at the sense amplifier's pin when the selected bitline split first
-reaches 30 mV. Two of the reads follow a write of the opposite value, and one follows a read
-of the opposite value. Each read is checked as SAE falls and 1 ns later. The table gives 40
-samples and the nominal die at each corner, from the same run.
+The column bench runs the whole column (32 cells, sense core, write driver, and the row
+drivers and word-line load of section 3.1) on transistors with mostrim_cal in ngspice's
+d_cosim. It resets and calibrates under hostile ext_* inputs, writes opposite data to rows 0
+and 1 of both columns, and reads all four cells with SAE crossing VDD/2 at the sense
+amplifier's pin when the selected bitline split first reaches 30 mV. Two of the reads follow
+a write of the opposite value, and one follows a read of the opposite value. Each read is
+checked as SAE falls and 1 ns later. The table gives 40 samples and the nominal die at each
+corner, from the same run.
 
 | corner | tt | ss_cold | ff_hot | fs_hot | sf_cold | limit |
 |---|---|---|---|---|---|---|
@@ -180,10 +188,13 @@ The figures below come from the same run.
 
 | figure | value | limit | bench |
 |---|---|---|---|
-| sense delay, 30 mV, ss_cold, -40 C / 125 C | 0.639 / 0.562 ns | <= 1.5 (1.0 stretch) | delay (reads of both signs back to back) |
+| sense delay, 30 mV held at the input through 2 kOhm, ss_cold, -40 C / 125 C | 0.639 / 0.562 ns | <= 1.5 (1.0 stretch) | delay (reads of both signs back to back) |
 | offset shift, code found at 27 C held at -40 and 125 C, 40 samples at tt | 1.02 mV largest | <= 6 | drift |
 | offset shift, code found at one supply end held at the other, 40 samples at tt | 5.14 mV largest | <= 6 (own row) | drift |
 | energy per read, tt | 931 fJ: column 651, SAE driver 217, PCH_B driver 62 | <= 300 | energy |
+
+In a read the latch starts from the smaller S-SB of section 4.3 and decides later than the
+sense delay in the table.
 
 ### 4.5 Loads
 
